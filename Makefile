@@ -1,0 +1,36 @@
+# shaflash: build, simulate and sign off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all logic generated sim test unit headroom signoff clean
+
+all: logic generated
+
+include rtl/logic.mk
+
+# The committed netlists must be what their generators write now.
+generated: logic-glue-check
+	rm -rf build/generated && mkdir -p build/generated/circuits build/generated/benches
+	$(PYTHON) tools/gen_top.py build/generated
+	cmp build/generated/circuits/shaflash.sp circuits/shaflash.sp
+	cmp build/generated/benches/offset_top.sp benches/offset_top.sp
+
+# The main job: the converter at tt wakes, calibrates and converts the tone.
+sim: all
+	$(SIGNOFF) sim signoff/shaflash.toml sine --corner tt | tee build/sim.log
+	$(PYTHON) -m shaflash.plot sine build/sim.log build/sine.png
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+headroom:
+	$(PYTHON) -m shaflash.headroom
+
+test: all unit signoff
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

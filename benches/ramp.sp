@@ -1,0 +1,27 @@
+shaflash ramp: wake-up and calibration, then a ramp rising half an LSB per sample past both ends of the range
+.include harness.sp
+.include ../circuits/shaflash.sp
+
+* the ramp starts once the first calibrated code is out, 0.1 V below vrefn + 2 LSB, and ends 2 LSB above vrefp
+.param ten=5n
+.param tramp={ten+30*tclk}
+.param rampstart={vrefn-2*lsb}
+.param rampstop={vrefp+2*lsb}
+.param tstop={tramp+(rampstop-rampstart)/(0.5*lsb)*tclk+5*tclk}
+.csparam tstop={tstop}
+
+ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+vcal_en cal_en_source 0 {vdd}
+vvin vin_source 0 pwl(0 {rampstart} {tramp} {rampstart} {tramp+(rampstop-rampstart)/(0.5*lsb)*tclk} {rampstop})
+rvin vin_source vin 50
+
+xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 valid vddl vdd vss shaflash
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
+tran 20p $&tstop
+wrdata ramp.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
+.endc
+.end

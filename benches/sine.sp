@@ -1,0 +1,25 @@
+shaflash sine: wake-up and calibration, then 128 samples of a coherent -1 dBFS tone of 61 cycles
+.include harness.sp
+.include ../circuits/shaflash.sp
+
+.param ten=5n
+.param fin={61/128*fs}
+.param amplitude={0.5*(vrefp-vrefn)*pwr(10,-1/20)}
+.param tstop={ten+150n+130*tclk}
+.csparam tstop={tstop}
+
+ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+vcal_en cal_en_source 0 {vdd}
+vvin vin_source 0 sin({0.5*(vrefp+vrefn)} {amplitude} {fin})
+rvin vin_source vin 50
+
+xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 valid vddl vdd vss shaflash
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
+tran 20p $&tstop
+wrdata sine.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work, by reading the specification, the locked limits and the plan,
+and working concrete cases through it by hand. A second reading of the plan added one case on the
+power-down sequence. No limit was eased for any finding. The table keeps each finding with the test or
+run that covers it; an entry marked *to come* names a part that is not built yet and is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - At ss_cold a plain pfet_01v8 pair with its gate at 0.100 V is in triode, and at 0.612 V the common
+       source needs more than the 1.62 V supply.
+     - high
+     - pfet_01v8_lvt pair with its well at vdd, and NMOS bleed sinks beside the diode loads so that the
+       diodes run at low overdrive.
+     - ``make headroom`` (``tests/test_headroom.py``) at ss_cold, ss_hot and ff_hot; the rows
+       offset_after_cal and ramp_codes at ss_cold, with slices on taps 1 and 63 in the offset bench.
+   * - 2
+     - A search that keeps each bit on its own decision truncates, leaving up to a whole trim step
+       (an offset of +0.9 step stays at +0.9 step).
+     - high
+     - A half-unit cell in each trim bank, switched in only while cal is high, so the search rounds to
+       within half a step.
+     - offset_after_cal at every corner; logic bench cases at +0.9 and -0.9 step (*to come*).
+   * - 3
+     - With a preamp gain of 4 to 6 the trim step spans 1.6 to 2.4 mV, which alone breaks the offset
+       budget.
+     - high
+     - Gain held to 4 to 5 (ratio at most 1.25), step at most 1.7 mV at the lowest gain, range at least
+       4 sigma at the highest. A 6-bit trim was rejected because the specification fixes 5 bits.
+     - offset_after_cal and offset_before_cal; the trim step and gain printed by the offset bench at
+       each corner (*to come*); inl_p99 (*to come*).
+   * - 4
+     - The plan's residual terms give a peak INL of 0.55 LSB at the 99th percentile of 500 draws,
+       against 0.5 LSB.
+     - high
+     - A per-transition budget of 1.0 mV rms (rounding, trim weights, calibration against conversion,
+       bias drift, noise), for about 0.41 LSB.
+     - ``tests/test_measure.py`` (percentile of synthetic transitions of known spread); inl_p99 on the
+       model at every corner (*to come*).
+   * - 5
+     - A 63-input ones-counter between a falling-edge register and the rising-edge code register has
+       2.5 ns against about 5.5 ns at the slow corner.
+     - high
+     - The falling-edge copy of dout feeds only the search. A rising-edge register with no logic before
+       it feeds a ones-counter pipelined over two stages, and wake-up grows to 18 cycles.
+     - wake_time at every corner; slack_slow and slack_fast, and the logic bench's latency checks
+       (*to come*).
+   * - 6
+     - About 2,500 logic cells leak 15 uA or more at the fast corner and 125 C, which d_cosim never
+       draws, so pd_current would pass in simulation and fail on silicon.
+     - high
+     - The logic sits behind an en-driven pfet_01v8_hvt header with output clamps. The wake bench loads
+       the logic rail with a resistor standing for its leakage, so the header's off-current counts.
+     - pd_current at ff_hot with the header in the netlist; the flow's leakage report (*to come*).
+   * - 7
+     - A PMOS mirror can only source the iref current, and an ideal bench source on an opened pin drives
+       it to a junction clamp, while its 20 uA alone fills the power-down limit.
+     - high
+     - iref flows into an NMOS diode that is opened at power-down. The bench feeds it from a PMOS mirror
+       with finite compliance, and pd_current counts the pin.
+     - pd_current; the wake bench prints the iref pin's current and voltage at power-down
+       (pd_iref_ua, pd_iref_v).
+   * - 8
+     - The crossing comparators couple vin into nearby taps; a 1.6 kohm string lags a mid tap by 50 to
+       120 ps and makes third harmonic at 95 MHz that a one-point model misses.
+     - high
+     - String at most 0.5 kohm, so that a tap lags by at most 20 ps. The model fits feedthrough and
+       input capacitance as functions of input level.
+     - sine_tt at tt; model_match and sndr at every corner (*to come*).
+   * - 9
+     - Sixty-three tails put 5 to 8 pF on vbp; a 20 uA diode gives a 24 to 29 ns time constant, so the
+       search would run on a drifting bias.
+     - medium
+     - The PMOS diode carries four times iref, and a boost slews vbp from the rail. The tail current
+       must be within 0.5% of final 40 ns after en rises.
+     - wake_time and offset_after_cal; a bias start-up bench at every corner (*to come*).
+   * - 10
+     - At 6 s of CPU per cycle the rows alone need about 360 CPU-minutes, and an extracted slice with
+       separate trim units doubles every whole-converter run.
+     - medium
+     - KLU, saved nodes kept to what is measured, bench minutes set, one transient per offset run, and a
+       CPU table kept with every change.
+     - ``doc/cpu.rst``: seconds of CPU per clock cycle, each bench's time and CI's wall time.
+   * - 11
+     - With en low the header is off and the logic's flip-flops hold no state. A synchroniser inside the
+       logic powers up at random, so when en rises the reset can be released before any flip-flop was
+       reset, and the controller can start in its conversion state with random trims.
+     - high
+     - The reset synchroniser sits on the unswitched vdd in the clock driver, cleared while en is low.
+       It releases the logic's reset and the output clamps on clock edges only after a detector sees
+       vddl up, and that time counts in the wake-up.
+     - The reset bench's row reset_after_rail (rail level when the reset is released); wake_time.

@@ -1,0 +1,214 @@
+"""Figures of the transistor benches, read from the records that their decks write with wrdata.
+
+Run after a deck, in the project's root, with SIGNOFF_DIR naming the run's folder and SIGNOFF_VDD,
+SIGNOFF_VREFP and SIGNOFF_VREFN its conditions. Prints 'name = value' lines and exits non-zero when
+a record is missing or can't give its figure.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+# The code that a read just before rising edge j shows was sampled at edge j - LATENCY:
+# falling-edge register, rising-edge register and two counter stages.
+LATENCY = 4
+READ_BEFORE = 0.4e-9
+OFFSET_SLICES = (1, 9, 18, 27, 36, 45, 54, 63)
+SINE_SAMPLES, SINE_CYCLES = 128, 61
+
+
+def read_record(path):
+    """{name: column} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no record {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line does not name the columns")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or rows.shape[0] < 2:
+        raise MeasureError(f"{path}: the rows do not match the {len(names)} named columns")
+    return {name.lower(): rows[:, index] for index, name in enumerate(names)}
+
+
+def column(record, name):
+    if name not in record:
+        raise MeasureError(f"the record has no column {name}")
+    return record[name]
+
+
+def conditions():
+    try:
+        return tuple(float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VREFP", "VREFN"))
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the run's conditions are not set: {error}") from None
+
+
+def rising_edges(record, name, threshold, after=-np.inf):
+    times, values = record["time"], column(record, name)
+    above = values > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    edges = times[index] + (threshold - values[index]) / (values[index + 1] - values[index]) * (times[index + 1] - times[index])
+    return edges[edges > after]
+
+
+def code_stream(record, vdd, after=-np.inf):
+    """(sampling edges, codes, valid) for every read: each code read just before an edge, with the edge it was sampled at."""
+    edges = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, after)
+    if edges.size <= LATENCY:
+        raise MeasureError("too few clock edges in the record")
+    reads = edges[LATENCY:] - READ_BEFORE
+    bits = measure.sample(record["time"], [column(record, f"v(code{bit})") for bit in range(5, -1, -1)], reads)
+    codes = measure.to_code(bits, vdd / 2)
+    valid = measure.sample(record["time"], [column(record, "v(valid)")], reads)[0] > vdd / 2
+    return edges[:-LATENCY], codes, valid
+
+
+def average(record, expression, start, stop):
+    times = record["time"]
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError("an averaging window lies outside the record")
+    inside = (times >= start) & (times <= stop)
+    grid = np.concatenate([[start], times[inside], [stop]])
+    values = np.interp(grid, times, expression)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def wake(folder):
+    vdd, vrefp, vrefn = conditions()
+    record = read_record(folder / "wake.txt")
+    en_rise = measure.crossing(record["time"], column(record, "v(en)"), vdd / 2)
+    valid_rise = measure.crossing(record["time"], column(record, "v(valid)"), vdd / 2, after=en_rise)
+    figures = {"wake_ns": measure.wake_time(en_rise, valid_rise) * 1e9}
+
+    # pin currents into the converter
+    supply, top, bottom = -column(record, "i(vsupply)"), -column(record, "i(vrp)"), -column(record, "i(vrn)")
+    reference = column(record, "i(viref)")
+    if en_rise < 25e-9:
+        raise MeasureError("the power-down before en rises is too short to read the leakage")
+    start, stop = en_rise - 20e-9, en_rise - 1e-9
+    figures["pd_ua"] = average(record, np.abs(supply) + np.abs(top) + np.abs(bottom) + np.abs(reference), start, stop) * 1e6
+    figures["pd_supply_ua"] = average(record, supply, start, stop) * 1e6
+    figures["pd_iref_ua"] = average(record, reference, start, stop) * 1e6
+    figures["pd_iref_v"] = average(record, column(record, "v(iref)"), start, stop)
+
+    edges, codes, valid = code_stream(record, vdd, after=en_rise)
+    power = vdd * supply + vrefp * top + vrefn * bottom + column(record, "v(iref)") * reference
+    cycles = 16
+    if edges.size < cycles + LATENCY:
+        raise MeasureError("too few cycles to average the active power")
+    last = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, after=en_rise)[-cycles - 1:]
+    figures["active_mw"] = average(record, power, last[0], last[-1]) * 1e3
+
+    converted = valid
+    if np.count_nonzero(converted) < 12:
+        raise MeasureError("fewer than 12 converted codes after wake-up")
+    vin = measure.sample(record["time"], [column(record, "v(vin)")], edges[converted])[0]
+    ideal = measure.ideal_codes(vin, vrefn, (vrefp - vrefn) / 64)
+    figures["code_errors"] = measure.code_errors(codes[converted], ideal)
+    figures["codes_checked"] = int(np.count_nonzero(converted))
+    return figures
+
+
+def ramp(folder):
+    vdd, vrefp, vrefn = conditions()
+    record = read_record(folder / "ramp.txt")
+    edges, codes, valid = code_stream(record, vdd)
+    if np.count_nonzero(valid) < 64:
+        raise MeasureError("fewer valid codes than there are codes")
+    codes, edges = codes[valid], edges[valid]
+    vin = measure.sample(record["time"], [column(record, "v(vin)")], edges)[0]
+    figures = {"missing_codes": measure.missing_codes(codes), "first_code": int(codes[0]), "last_code": int(codes[-1])}
+    figures["wraps"] = int(np.count_nonzero(np.diff(codes) < -4))
+    if figures["missing_codes"] == 0:
+        lsb = (vrefp - vrefn) / 64
+        order = np.argsort(vin, kind="stable")
+        dnl, inl = measure.dnl_inl(measure.transitions_from_ramp(codes[order], vin[order]), lsb, vrefn + lsb)
+        figures["dnl_peak_lsb"] = float(np.max(np.abs(dnl)))
+        figures["inl_peak_lsb"] = measure.peak_inl(inl)
+    return figures
+
+
+def offset(folder):
+    """Input-referred offset of each slice before and after calibration, from its own ramp across its tap."""
+    vdd, vrefp, vrefn = conditions()
+    record = read_record(folder / "offset.txt")
+    en = column(record, "v(en)")
+    first_rise = measure.crossing(record["time"], en, vdd / 2)
+    power_down = measure.crossing(record["time"], en, vdd / 2, rising=False, after=first_rise)
+    second_rise = measure.crossing(record["time"], en, vdd / 2, after=power_down)
+    phases = {"after": (first_rise, power_down), "before": (second_rise, record["time"][-1])}
+    figures = {}
+    for phase, (start, stop) in phases.items():
+        edges = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, start)
+        edges = edges[edges < stop - 5e-9]
+        valid_rise = measure.crossing(record["time"], column(record, "v(valid)"), vdd / 2, after=start)
+        edges = edges[edges > valid_rise]
+        worst = 0.0
+        for number in OFFSET_SLICES:
+            inputs = measure.sample(record["time"], [column(record, f"v(vin{number})") - column(record, f"v(xdut.tap{number})")], edges)[0]
+            # the SR stage holds the decision through the low phase
+            decisions = measure.sample(record["time"], [column(record, f"v(xdut.dout{number - 1})")], edges + 0.7 * np.diff(edges).mean())[0] > vdd / 2
+            millivolts = 1e3 * threshold(inputs, decisions)
+            figures[f"{phase}_tap{number}_mv"] = millivolts
+            worst = max(worst, abs(millivolts))
+        figures[f"{phase}_mv"] = worst
+    for number in OFFSET_SLICES:
+        trim = [measure.sample(record["time"], [column(record, f"v(xdut.trim{number - 1}_{bit})")], [power_down - 1e-9])[0][0] > vdd / 2
+                for bit in range(4, -1, -1)]
+        value = sum(int(bit) << (4 - place) for place, bit in enumerate(trim))
+        figures[f"trim_tap{number}"] = value - 32 if value >= 16 else value
+    return figures
+
+
+def threshold(inputs, decisions):
+    """Where the decisions turn from 0 to 1 for good on a rising input: midway between the last 0 and the next sample."""
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("the slice's input does not rise")
+    zeros = np.flatnonzero(~decisions)
+    if zeros.size == 0 or zeros[-1] == decisions.size - 1:
+        raise MeasureError("the ramp does not cross the slice's threshold")
+    return 0.5 * (inputs[zeros[-1]] + inputs[zeros[-1] + 1])
+
+
+def sine(folder):
+    vdd, _, _ = conditions()
+    record = read_record(folder / "sine.txt")
+    _, codes, valid = code_stream(record, vdd)
+    codes = codes[valid]
+    if codes.size < SINE_SAMPLES:
+        raise MeasureError(f"only {codes.size} valid codes, fewer than {SINE_SAMPLES}")
+    codes = codes[:SINE_SAMPLES]
+    np.savetxt(folder / "sine_codes.txt", codes, fmt="%d")
+    return {"sndr_db": measure.sndr_db(codes, SINE_CYCLES), "enob_bits": (measure.sndr_db(codes, SINE_CYCLES) - 1.76) / 6.02}
+
+
+BENCHES = {"wake": wake, "ramp": ramp, "offset": offset, "sine": sine}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m shaflash.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasureError as error:
+        print(f"error: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

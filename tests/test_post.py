@@ -1,0 +1,148 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shaflash import post
+from shaflash.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VDD, VREFP, VREFN = 1.8, 0.612, 0.100
+PERIOD = 5e-9
+
+
+@pytest.fixture(autouse=True)
+def conditions(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VREFP", str(VREFP))
+    monkeypatch.setenv("SIGNOFF_VREFN", str(VREFN))
+
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def steps(times, changes, values):
+    """A column that holds each value from its change time on (changes must rise)."""
+    return np.asarray(values)[np.searchsorted(changes, times, side="right") - 1]
+
+
+def converter_record(codes_per_sample, start_edge, en_rise, step=20e-12):
+    """Clock edges at (k + 0.5) PERIOD; the code of the sample taken at edge k shows after edge k + 3."""
+    times = np.arange(0, (len(codes_per_sample) + start_edge + 8) * PERIOD, step)
+    edges = (np.arange(len(codes_per_sample) + start_edge + 8) + 0.5) * PERIOD
+    clock = np.where(((times / PERIOD) % 1.0 >= 0.5) & (times >= edges[start_edge] - PERIOD / 2), VDD, 0.0)
+    shown = np.zeros(edges.size, dtype=int)
+    flag = np.zeros(edges.size, dtype=bool)
+    for sample, code in enumerate(codes_per_sample):
+        shown[start_edge + sample + 3] = code
+        flag[start_edge + sample + 3] = True
+    codes = steps(times, edges + 0.3e-9, shown)
+    valid = steps(times, edges + 0.3e-9, flag) * VDD
+    columns = {"time": times, "v(en)": np.where(times > en_rise, VDD, 0.0), "v(valid)": valid}
+    for bit in range(5, -1, -1):
+        columns[f"v(code{bit})"] = ((codes >> bit) & 1) * VDD
+    columns["v(xdut.clkl_1)"] = clock
+    return columns, edges
+
+
+def test_read_record_maps_names(tmp_path):
+    write_record(tmp_path / "r.txt", {"time": np.array([0.0, 1.0]), "v(a)": np.array([2.0, 3.0])})
+    record = post.read_record(tmp_path / "r.txt")
+    assert list(record["v(a)"]) == [2.0, 3.0]
+
+
+@pytest.mark.parametrize("case", ["garbled_record.txt", "short_row_record.txt", "unnamed_record.txt", "absent.txt"])
+def test_read_record_refuses_a_bad_file(case):
+    with pytest.raises(MeasureError):
+        post.read_record(CASES / case)
+
+
+def test_threshold_is_midway_on_a_rising_input():
+    inputs = np.arange(-3.0, 3.01, 0.5) * 1e-3
+    decisions = inputs > 1.2e-3
+    assert post.threshold(inputs, decisions) == pytest.approx(1.25e-3)
+    decisions = inputs > -2.2e-3
+    assert post.threshold(inputs, decisions) == pytest.approx(-2.25e-3)
+
+
+def test_threshold_takes_the_last_zero_after_a_stray_one():
+    inputs = np.arange(0.0, 10.0)
+    decisions = np.array([0, 1, 0, 0, 0, 0, 1, 1, 1, 1], dtype=bool)
+    assert post.threshold(inputs, decisions) == 5.5
+
+
+def test_threshold_refuses_an_inverted_or_uncrossed_slice():
+    inputs = np.arange(0.0, 5.0)
+    with pytest.raises(MeasureError):
+        post.threshold(inputs, np.array([1, 1, 1, 0, 0], dtype=bool))
+    with pytest.raises(MeasureError):
+        post.threshold(inputs, np.zeros(5, dtype=bool))
+    with pytest.raises(MeasureError):
+        post.threshold(inputs[::-1], np.array([0, 0, 1, 1, 1], dtype=bool))
+
+
+def test_code_stream_pairs_each_code_with_its_sampling_edge():
+    codes = list(range(10, 30))
+    columns, edges = converter_record(codes, start_edge=2, en_rise=1e-9)
+    sampled, read, valid = post.code_stream(columns, VDD)
+    assert list(read[valid]) == codes
+    assert np.allclose(sampled[valid], edges[2:2 + len(codes)], atol=30e-12)
+
+
+def test_wake_figures_from_a_synthetic_record(tmp_path):
+    lsb = (VREFP - VREFN) / 64
+    codes = [5, 60, 31, 32, 0, 63, 17, 44, 9, 50, 22, 40, 3, 58, 27, 36]
+    columns, edges = converter_record(codes, start_edge=20, en_rise=41.3e-9)
+    times = columns["time"]
+    # vin holds the centre of each code around its sampling edge; one sample is two codes off
+    centres = [VREFN + (code + 0.5) * lsb for code in codes]
+    centres[6] += 2 * lsb
+    columns["v(vin)"] = steps(times, np.concatenate([[0.0], edges[20:20 + len(codes)] - PERIOD / 2]), [VREFN] + centres)
+    columns["v(iref)"] = np.full(times.size, 0.6)
+    on = times > 41.3e-9
+    columns["i(vsupply)"] = np.where(on, -4e-3, -3e-6)
+    columns["i(vrp)"] = np.where(on, -1e-3, -1e-6)
+    columns["i(vrn)"] = np.where(on, 1e-3, 1e-6)
+    columns["i(viref)"] = np.where(on, 20e-6, 0.5e-6)
+    write_record(tmp_path / "wake.txt", columns)
+    figures = post.wake(tmp_path)
+    first_valid = edges[20 + 3] + 0.3e-9
+    assert figures["wake_ns"] == pytest.approx((first_valid - 41.3e-9) * 1e9, abs=0.05)
+    assert figures["pd_ua"] == pytest.approx(3 + 1 + 1 + 0.5, rel=1e-3)
+    assert figures["active_mw"] == pytest.approx((VDD * 4e-3 + VREFP * 1e-3 - VREFN * 1e-3 + 0.6 * 20e-6) * 1e3, rel=1e-3)
+    assert figures["code_errors"] == 1
+    assert figures["codes_checked"] == len(codes)
+
+
+def test_wake_refuses_a_record_without_a_wake_up(tmp_path):
+    columns, _ = converter_record(list(range(16)), start_edge=20, en_rise=41.3e-9)
+    columns["v(valid)"] = np.zeros(columns["time"].size)
+    for name in ("v(vin)", "v(iref)", "i(vsupply)", "i(vrp)", "i(vrn)", "i(viref)"):
+        columns[name] = np.zeros(columns["time"].size)
+    write_record(tmp_path / "wake.txt", columns)
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path)
+
+
+def test_ramp_counts_missing_codes(tmp_path):
+    lsb = (VREFP - VREFN) / 64
+    levels = VREFN + lsb * (np.arange(140) * 0.5 - 2)
+    codes = np.clip(np.floor((levels - VREFN) / lsb), 0, 63).astype(int)
+    codes[codes == 37] = 36
+    columns, edges = converter_record(list(codes), start_edge=2, en_rise=1e-9)
+    columns["v(vin)"] = np.interp(columns["time"], edges[2:2 + levels.size], levels)
+    write_record(tmp_path / "ramp.txt", columns)
+    figures = post.ramp(tmp_path)
+    assert figures["missing_codes"] == 1
+    assert figures["first_code"] == 0 and figures["last_code"] == 63 and figures["wraps"] == 0
+
+
+def test_main_fails_without_its_conditions(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["wake"]) == 1
+    assert "error" in capsys.readouterr().err
+    assert post.main(["nothing"]) == 2
