@@ -54,7 +54,7 @@ save v(en) v(valid) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
 + v(xdut.trim44_0) v(xdut.trim53_4) v(xdut.trim53_3) v(xdut.trim53_2) v(xdut.trim53_1)
 + v(xdut.trim53_0) v(xdut.trim62_4) v(xdut.trim62_3) v(xdut.trim62_2) v(xdut.trim62_1)
 + v(xdut.trim62_0)
-tran 20p $&tstop
+tran 100p $&tstop
 wrdata offset.txt v(en) v(valid) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
 + v(vin9) v(xdut.tap9) v(xdut.dout8) v(vin18) v(xdut.tap18) v(xdut.dout17)
 + v(vin27) v(xdut.tap27) v(xdut.dout26) v(vin36) v(xdut.tap36) v(xdut.dout35)

@@ -21,7 +21,7 @@ xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 vali
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
-tran 20p $&tstop
+tran 100p $&tstop
 wrdata ramp.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
 .endc
 .end

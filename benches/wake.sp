@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(iref) v(vddl)
 + i(vsupply) i(vrp) i(vrn) i(viref)
-tran 20p $&tstop
+tran 100p $&tstop
 wrdata wake.txt v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(iref) v(vddl)
 + i(vsupply) i(vrp) i(vrn) i(viref)
 .endc

@@ -1,0 +1,127 @@
+# Ladder, bias and clock driver
+
+These three blocks carry no signal path of their own but set the references, the bias and the timing of every comparator. This note says how they work, what the scratch testbenches measured, and what went wrong on the way. The testbenches live in `build/work/support/` (not in the tree) and load the models with `.lib` at the corner named.
+
+## Ladder
+
+The string is 64 equal res_high_po segments between vrefp and vrefn. Each segment is 18 strips of 5.73 x 0.8 um in parallel, 6.6 ohm at tt. At this length the heads (about 59 ohm per strip) carry half the resistance, so more, shorter strips are the only way to a low segment value. Each segment is one instance with `m = mult = 18`. The kit divides the mismatch of an instance by sqrt(mult), so the segment's single draw has the same spread as 18 separate strips. A deck with 18 separate instances per segment gave the same tap error (0.0096 against 0.011 LSB rms over 16 ladders) at three times the run time, so we kept the single instance.
+
+Two nfet_01v8_lvt switches (720 um at the top, 440 um at the bottom, gate en) open the string at power-down. The top switch passes 0.612 V with only about 1 V of gate drive at ss_cold, and a plain nfet_01v8 would need about 1800 um for the same 1%. No decoupling or wire capacitors are added on the taps. At 0.42 kohm the string already meets the lag target, the kit's own poly capacitance puts about 32 fF on each tap, and a tap capacitor would only slow the settling at wake-up.
+
+## Bias
+
+iref flows into two nfet diode units, and an x4 mirror of eight units drives the pfet diode on vbp (80 uA at the density of the tail). Each diode and mirror unit has its own nfet switch in its source, so the pin is open at power-down and the ratio holds. vbn is a separate pair of nfet diode units fed with 20 uA from a pfet on vbp. The sizes are `.param` lines at the top of `circuits/bias.sp`:
+
+| Parameter | Value | Sets |
+|---|---|---|
+| bias_wn | 1.0 um | iref diode (2 units) and mirror (8 units), L = 0.5 um |
+| bias_wbn | 0.75 um | vbn diode (2 units); a bleed of width W carries about 20 uA x W / (2 bias_wbn) |
+| bias_wp | 9.85 um | vbp diode at 80 uA, tail width x 80 / tail current |
+
+At wake-up a boost pulse (en and not en delayed by an RC, 23 ns at tt) switches onto vbp a second diode eight times the first together with a sink eight times the mirror, and four times the vbn branch onto vbn. Because the boost runs at the final current density, vbp slews from the rail and settles toward its final value with a ninth of the time constant, and nothing has to be undone when the boost ends. The release is ordered. The drain switches open first, while the two boost devices carry equal currents, and the boost gates are cut from vbp, iref and vbn four gate delays later. At power-down vbp is pulled to vdd, vbn to vss, and iref floats up to the compliance of its source.
+
+## Clock driver
+
+An input NAND passes clk only while the gate is busy (en = 1 or the gate latch holding 1), so nothing on vdd toggles at power-down. The gate latch is transparent while the clock is low, and an AND of the clock and the latch output starts the tree. Because the input NAND opens as soon as en rises, it may pass a partial high phase. The latch therefore sees en through a six-inverter delay, longer than the path through the input NAND, and that partial phase closes the latch on the old 0. The tree is three inverters to clkl, with hvt pfets four times the nfets (an hvt pfet gives a fifth of the nfet's current at ss_cold). Every logic pfet is pfet_01v8_hvt, because a plain pfet_01v8 at L = 0.15 um leaks about 0.2 uA per um at ff_hot.
+
+The logic header is a 240 um pfet_01v8_hvt. A ratioed inverter on vddl (a strong lvt pfet against a long nfet, gated by en) detects vddl above 78% of vdd at tt (66% at ss_cold, 90% at ff_hot). Two flip-flops on the gated clock then release resetn, and en = 0 clears them at once. iso is the complement of resetn, and the output clamps are NAND or NOR gates with buffers sized for the column wires.
+
+## Results
+
+Testbench loads: 63 tail devices (pfet_01v8, 8 um by 0.5 um, drains at 1.0 V) and 0.2 pF on vbp, 63 bleeds (nfet_01v8, 2 um by 0.5 um, drains at 0.8 V) and 0.2 pF on vbn, 0.515 pF on clkl, 20 fF on clk_logic and resetn, 0.36 pF on iso, 0.45 pF on sel and selb, 0.33 pF on cal, 50 fF on valid and code, 1.5 pF on en_analog, 1.8 kohm, 130 kohm and 100 pF on vddl. The 63 tails present about 1.44 pF (gate capacitance at tt), so the bias is also run with 4 pF more on vbp to cover a heavier tail. "+4 pF" marks those runs.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Testbench |
+|---|---|---|---|---|---|
+| String resistance (ohm) | 419.8 | 467.4 | 488.9 | | ladder/{tt,ss_cold,ss_hot}.sp |
+| Switch resistance, both (ohm) | 3.49 | 4.16 (0.89%) | 6.89 | | same |
+| Tap error, tt_mm seeds 1 and 2, 16 ladders (LSB) | 0.011 rms, 0.032 max | | | | ladder/mm_ladder_{1,2}.sp |
+| Ladder current at power-down, vrefp (nA) | | | | 31 | ladder/ff_hot_pd.sp |
+| Tap 32 within 0.1 LSB after en (ns) | 1.5 | | | | ladder/gate.sp |
+| Tail within 0.5% after en rises (ns) | 14.7 | | | | bias/tt_c0.sp |
+| same, +4 pF (ns) | 17.5 | 21.3 | 22.5 | 16.9 | bias/*_c4.sp |
+| same, tt_mm seeds 1 to 4 (ns) | 26.4, 32.0, 27.8, 14.7 | | | | bias/tt_mm*_c0.sp |
+| same, tt_mm seeds 1 to 4, +4 pF (ns) | 40.4, 49.6, 38.7, 17.5 | | | | bias/tt_mm*.sp |
+| Bleed within 0.5% after en rises (ns), +4 pF | 23.8 | 26.9 | 34.7 | 26.4 | bias/*_c4.sp |
+| Tails below 1% after en falls (ns) | 2.0 (3.8 with +4 pF) | 5.7 | 6.3 | 5.1 | bias/*.sp |
+| Tail current, final (uA) | 59.9 | 54.1 | 58.0 | 64.5 | bias/*_c4.sp |
+| Bias power, vdd and iref pin (uW) | 190 | 161 | 169 | 218 | bias/*_c4.sp |
+| iref pin current at power-down (nA) | | | | 1.5 | bias/ff_hot_c4.sp |
+| Bias vdd current at power-down (nA) | | | | 6.4 | bias/ff_hot_c4.sp |
+| clkl edges, 10 to 90% rise / fall (ps) | 54 / 47 | 72 / 57 | 73 / 65 | 54 / 51 | clock/*_wake.sp, clock/*_tree.sp |
+| clk to clkl, rise / fall (ps) | 383 / 448 | 562 / 678 | 537 / 616 | 340 / 426 | same |
+| en rising to resetn rising (cycles of 5 ns) | 3.1 | 3.2 | 3.2 | 3.1 | clock/*_wake.sp |
+| en falling to resetn falling (ns) | 0.61 | 0.90 | 0.85 | 0.53 | same |
+| Header drop (mV at mA) | 16.1 at 1.00 | 18.9 at 0.90 | 18.3 at 0.90 | 16.0 at 1.11 | same |
+| Header off-current, vddl at 0 V (nA) | | | | 24 | clock/ff_hot_pd.sp |
+| Clock driver vdd current at power-down, clk running (nA) | 7 | | | 97 | clock/tt_wake.sp, clock/ff_hot_pd.sp |
+| Clock driver vdd current converting, without the logic (mA) | 0.59 | | | | clock/tt_wake.sp |
+
+The skew across the latches is zero in the schematic, since clkl is one net. clkl stayed low through every power-down with clk running, and every high pulse had full width, with en edges placed in the high phase and 30 ps before a rising clock edge (clock/tt_wake.sp, clock/tt_wake_edge.sp).
+
+## Loads presented
+
+| Block | Input | Load at tt |
+|---|---|---|
+| ladder | en | 1.23 pF (gate charge over 1.8 V) |
+| bias | en | 0.21 pF |
+| bias | enb | 4 fF |
+| bias | iref | 20 uA at 0.84 V |
+| clock_driver | clk | 2.5 fF |
+| clock_driver | en | 3.6 fF |
+| clock_driver | sel_l | 5.6 fF |
+| clock_driver | cal_l | 2.6 fF |
+| clock_driver | valid_l, code_l5 to code_l0 | 2.3 fF each |
+
+## Open items
+
+With 4 pF more on vbp, the mismatch between the boost branch and the main branch (about 2% rms, mostly the two pfet diodes) leaves 0.5 to 1% on the tail when the boost lets go, and the diode alone (12 ns time constant with that load) cannot remove it by 40 ns in three of four seeds. With the 63 tails alone every seed settles by 32 ns. A heavier tail needs larger boost and diode devices or more diode current.
+
+At ss_cold vbp sits at 0.23 V with the 8 um tail, close to the mirror's saturation limit (about 0.14 V). A wider tail would lower its Vsg and give the mirror more room.
+
+The clock driver draws 1.06 mW at tt without the logic, mostly in the clock tree, against 0.8 mW in the power plan. The clkl load sets most of it.
+
+## Design failures
+
+### iref switch at the pin
+
+The first bias had its nfet switch in series between the iref pin and the diode. At ss_cold the diode sits near 0.9 V, and with 1.62 V on the gate the switch barely conducted, so the pin rose to 1.56 V and the source delivered 5.2 uA (bias/ss_cold_c4.sp, first version). We moved the switches into the sources of the diode and mirror units, one per unit, so the ratio holds and the pin still opens at power-down.
+
+### Boost release left charge on vbp
+
+The first boost pulled vbp with a sink and a second diode and then switched them off all at once. Whether the drain or the gates were switched, the two devices turned off at different rates, and for a few hundred ps one of them moved vbp alone. That left 12 to 15 mV (7 to 9% of tail current), which the diode then took 40 ns to remove (bias/tt_c4.sp, settling at 60 to 69 ns). We now open the drain switch first, while the boost devices carry equal currents, and cut their gates four gate delays later.
+
+### Charge sharing on iref at wake-up
+
+With the boost sink's gate at 0 V during power-down, connecting it at wake-up pulled iref from the rail to 0.46 V. With 2 um units, iref then took about 20 ns to recover, and vbp could not start until it had (bias/tt_c4.sp, settling at 43 ns). We keep the sink's gate tied to iref through power-down and use 1 um units, which halves the load on iref.
+
+### Switches at 0.9 V at ss_cold
+
+The transmission gates on iref and vbn used plain devices. At ss_cold neither the nfet nor the pfet conducts well at 0.9 V with 1.62 V of drive, so the sink's gate lagged iref by 15 mV and the boost overshot (bias/ss_cold_c4.sp, settling at 64 ns). We now use lvt devices for these switches, with an 8 um pfet on iref.
+
+### Charge injection on release
+
+The wider iref switch then injected charge on iref as it opened, and at ff_hot the tail stepped by 1.1% (bias/ff_hot_c4.sp, settling at 43 ns). The 20 um drain switch on vbp did the same with the light vbp load (6% at tt, bias/tt_c0.sp). We added half-size dummies on iref and vbp and reduced the drain switch to 2 um, because it carries no current once the boost has settled.
+
+### vbn boost release
+
+The vbn boost diode was switched at its drain. When its drain fell after the release, its gate charge moved 3 mV on vbn and the bleed current stepped by 1.8% (bias/ss_hot_c4.sp). Its gate is now switched from vbn in the same order as on vbp.
+
+### Leakage of plain pfets
+
+The bias drew 1.15 uA at ff_hot at power-down, all in three logic pfets of 2 um (bias/pd_op.sp). A plain pfet_01v8 at L = 0.15 um leaks about 0.2 uA per um at ff_hot against about 1 nA for the hvt device. Every logic and clamp pfet in the bias and the clock driver is now pfet_01v8_hvt, and the bias draws 6 nA.
+
+### Mismatch of copies made with m
+
+The boost sink was one instance with m = 64 and no mult, so the kit applied a single unit's mismatch to the whole sink, which made the boost look worse than it is. Boost devices now carry mult = m, as the ladder's segments do.
+
+### Clock input toggling at power-down
+
+The first gate had the latch and the AND on buffered copies of clk, which toggled through every power-down and drew 4.9 uA at tt (clock/tt_wake.sp, first version). The input NAND now blocks clk while the gate is idle, with the delayed en described above, and the driver draws 7 nA at tt and 97 nA at ff_hot.
+
+### clkl edges
+
+The first tree, with pfets twice the nfets, gave a 153 ps rise at tt. After scaling up, a 2.5:1 ratio still gave 110 ps at ss_cold (clock/ss_cold_wake.sp), because the hvt pfet gives only a fifth of the nfet's current there. A 4:1 final stage (80 um and 340 um) gives 72 ps at ss_cold and 73 ps at ss_hot.
+
+### Power-good threshold
+
+The first detector (an lvt pfet sensing vddl against a weak constant sink) tripped at 52% of vdd at tt, and an inverter skewed the other way tripped at 39% (clock/pg_tt.sp). The trip point needs the pfet to be nearly off, so the pull-down must be the weak device. A 4 um lvt pfet against a 0.42 um by 4 um nfet trips at 78% at tt.
