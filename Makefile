@@ -2,6 +2,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# A whole-converter run holds about 3.3 GB, so six at once fit in 24 GB.
+SIGNOFF_JOBS ?= 6
 
 .PHONY: all logic generated sim test unit headroom signoff clean
 
@@ -27,10 +29,10 @@ unit:
 headroom:
 	$(PYTHON) -m shaflash.headroom
 
-test: all unit signoff
+test: all logic-lint unit signoff
 
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -4,19 +4,23 @@ shaflash offset: eight slices on their own inputs, calibrated then ramped across
 
 * first wake calibrates; the second, with cal_en low, keeps every trim at zero
 .param ten1=5n
-.param tramp1={ten1+26*tclk}
-.param span1=12m
-.param cycles1=48
+.param tramp1={ten1+18*tclk}
+.param span1=8m
+.param cycles1=32
 .param toff={tramp1+(cycles1+2)*tclk}
 .param ten2={toff+4*tclk}
-.param tramp2={ten2+26*tclk}
+.param tramp2={ten2+18*tclk}
 .param span2=30m
-.param cycles2=60
+.param cycles2=40
 .param tstop={tramp2+(cycles2+2)*tclk}
 .csparam tstop={tstop}
 
 ven en_source 0 pwl(0 0 {ten1} 0 {ten1+100p} {vdd} {toff} {vdd} {toff+100p} 0 {ten2} 0 {ten2+100p} {vdd})
 vcal_en cal_en_source 0 pwl(0 {vdd} {toff+tclk} {vdd} {toff+tclk+100p} 0)
+
+* marks the two ramps for the measurement
+vwindow window 0 pwl(0 0 {tramp1} 0 {tramp1+10p} 1 {tramp1+cycles1*tclk} 1 {tramp1+cycles1*tclk+10p} 0
++ {tramp2} 0 {tramp2+10p} 1 {tramp2+cycles2*tclk} 1 {tramp2+cycles2*tclk+10p} 0)
 
 * each input ramps across its own nominal tap, through 50 ohm
 vvin1 vin1_source 0 pwl(0 {vrefn+1*lsb-span1} {tramp1} {vrefn+1*lsb-span1} {tramp1+cycles1*tclk} {vrefn+1*lsb+span1} {ten2} {vrefn+1*lsb-span2} {tramp2} {vrefn+1*lsb-span2} {tramp2+cycles2*tclk} {vrefn+1*lsb+span2})
@@ -41,7 +45,7 @@ xdut vin1 vin9 vin18 vin27 vin36 vin45 vin54 vin63 vrefp vrefn iref clk en cal_e
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(valid) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
+save v(en) v(valid) v(window) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
 + v(vin9) v(xdut.tap9) v(xdut.dout8) v(vin18) v(xdut.tap18) v(xdut.dout17)
 + v(vin27) v(xdut.tap27) v(xdut.dout26) v(vin36) v(xdut.tap36) v(xdut.dout35)
 + v(vin45) v(xdut.tap45) v(xdut.dout44) v(vin54) v(xdut.tap54) v(xdut.dout53)
@@ -55,7 +59,7 @@ save v(en) v(valid) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
 + v(xdut.trim53_0) v(xdut.trim62_4) v(xdut.trim62_3) v(xdut.trim62_2) v(xdut.trim62_1)
 + v(xdut.trim62_0)
 tran 100p $&tstop
-wrdata offset.txt v(en) v(valid) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
+wrdata offset.txt v(en) v(valid) v(window) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
 + v(vin9) v(xdut.tap9) v(xdut.dout8) v(vin18) v(xdut.tap18) v(xdut.dout17)
 + v(vin27) v(xdut.tap27) v(xdut.dout26) v(vin36) v(xdut.tap36) v(xdut.dout35)
 + v(vin45) v(xdut.tap45) v(xdut.dout44) v(vin54) v(xdut.tap54) v(xdut.dout53)

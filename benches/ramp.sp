@@ -2,9 +2,9 @@ shaflash ramp: wake-up and calibration, then a ramp rising half an LSB per sampl
 .include harness.sp
 .include ../circuits/shaflash.sp
 
-* the ramp starts once the first calibrated code is out, 0.1 V below vrefn + 2 LSB, and ends 2 LSB above vrefp
+* the ramp starts near the first calibrated code, 2 LSB below vrefn, and ends 2 LSB above vrefp
 .param ten=5n
-.param tramp={ten+30*tclk}
+.param tramp={ten+20*tclk}
 .param rampstart={vrefn-2*lsb}
 .param rampstop={vrefp+2*lsb}
 .param tstop={tramp+(rampstop-rampstart)/(0.5*lsb)*tclk+5*tclk}

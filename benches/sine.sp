@@ -5,7 +5,7 @@ shaflash sine: wake-up and calibration, then 128 samples of a coherent -1 dBFS t
 .param ten=5n
 .param fin={61/128*fs}
 .param amplitude={0.5*(vrefp-vrefn)*pwr(10,-1/20)}
-.param tstop={ten+150n+130*tclk}
+.param tstop={ten+120n+130*tclk}
 .csparam tstop={tstop}
 
 ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})

@@ -8,8 +8,9 @@
 xclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* head switch, off in reset so that no current flows
-xtail head clkb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* head switch, off in reset so that no current flows; hvt because a plain
+* pfet_01v8 here leaks 0.9 uA per slice in reset at ff_hot, W=10 for its weaker drive
+xtail head clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, gates near 0.5 V so the PMOS pair has 1 V of drive
 xinp dn inp head vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -96,9 +96,11 @@ def wake(folder):
     if en_rise < 25e-9:
         raise MeasureError("the power-down before en rises is too short to read the leakage")
     start, stop = en_rise - 20e-9, en_rise - 1e-9
-    figures["pd_ua"] = average(record, np.abs(supply) + np.abs(top) + np.abs(bottom) + np.abs(reference), start, stop) * 1e6
-    figures["pd_supply_ua"] = average(record, supply, start, stop) * 1e6
-    figures["pd_iref_ua"] = average(record, reference, start, stop) * 1e6
+    # the DC current of each pin; clock edges couple charge in and out that averages away
+    pins = {name: average(record, current, start, stop) for name, current in
+            (("supply", supply), ("vrefp", top), ("vrefn", bottom), ("iref", reference))}
+    figures["pd_ua"] = sum(abs(current) for current in pins.values()) * 1e6
+    figures.update({f"pd_{name}_ua": current * 1e6 for name, current in pins.items()})
     figures["pd_iref_v"] = average(record, column(record, "v(iref)"), start, stop)
 
     edges, codes, valid = code_stream(record, vdd, after=en_rise)
@@ -150,9 +152,11 @@ def offset(folder):
     figures = {}
     for phase, (start, stop) in phases.items():
         edges = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, start)
-        edges = edges[edges < stop - 5e-9]
-        valid_rise = measure.crossing(record["time"], column(record, "v(valid)"), vdd / 2, after=start)
-        edges = edges[edges > valid_rise]
+        edges = edges[edges < stop]
+        ramping = measure.sample(record["time"], [column(record, "v(window)")], edges)[0] > 0.5
+        edges = edges[ramping]
+        if edges.size < 8:
+            raise MeasureError(f"too few samples on the {phase} ramp")
         worst = 0.0
         for number in OFFSET_SLICES:
             inputs = measure.sample(record["time"], [column(record, f"v(vin{number})") - column(record, f"v(xdut.tap{number})")], edges)[0]

@@ -112,9 +112,26 @@ def test_wake_figures_from_a_synthetic_record(tmp_path):
     first_valid = edges[20 + 3] + 0.3e-9
     assert figures["wake_ns"] == pytest.approx((first_valid - 41.3e-9) * 1e9, abs=0.05)
     assert figures["pd_ua"] == pytest.approx(3 + 1 + 1 + 0.5, rel=1e-3)
+    assert figures["pd_vrefn_ua"] == pytest.approx(-1, rel=1e-3)
     assert figures["active_mw"] == pytest.approx((VDD * 4e-3 + VREFP * 1e-3 - VREFN * 1e-3 + 0.6 * 20e-6) * 1e3, rel=1e-3)
     assert figures["code_errors"] == 1
     assert figures["codes_checked"] == len(codes)
+
+
+def test_power_down_current_is_the_dc_current_of_each_pin(tmp_path):
+    codes = [5, 60, 31, 32, 0, 63, 17, 44, 9, 50, 22, 40, 3, 58, 27, 36]
+    columns, edges = converter_record(codes, start_edge=20, en_rise=41.3e-9)
+    times = columns["time"]
+    lsb = (VREFP - VREFN) / 64
+    columns["v(vin)"] = steps(times, np.concatenate([[0.0], edges[20:20 + len(codes)] - PERIOD / 2]), [VREFN] + [VREFN + (code + 0.5) * lsb for code in codes])
+    columns["v(iref)"] = np.full(times.size, 0.6)
+    # 2 uA of leakage under +-0.5 mA of charge pushed in and out by clock edges
+    ripple = 0.5e-3 * np.sin(2 * np.pi * times / 1e-9)
+    columns["i(vsupply)"] = np.where(times > 41.3e-9, -4e-3, -2e-6 + ripple)
+    for name in ("i(vrp)", "i(vrn)", "i(viref)"):
+        columns[name] = np.zeros(times.size)
+    write_record(tmp_path / "wake.txt", columns)
+    assert post.wake(tmp_path)["pd_ua"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_wake_refuses_a_record_without_a_wake_up(tmp_path):

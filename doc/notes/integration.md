@@ -1,0 +1,68 @@
+# Whole-converter integration
+
+The blocks were first put together in circuits/shaflash.sp and run in the wake, offset, sine and ramp
+benches at tt. This note keeps what failed on the way, with its cause and fix.
+
+## Tails at seven times their current
+
+The first wake run at tt (`signoff sim signoff/shaflash.toml wake --corner tt`) drew 48 mW while
+converting. The bias block's PMOS diode had been sized for an 8 um tail, while the preamp's tail had grown
+to 56 um (L = 0.5 um) for headroom at ss_cold, so each tail carried about 455 uA instead of 68 uA. The
+vbn diode also had L = 0.5 um against the bleed sinks' L = 1 um. The diode is now 66 um at 80 uA, the tail
+density of the preamp, and the vbn diode is 4 um by 1 um at 20 uA, a scaled copy of the bleed. The next
+run at tt drew 13.2 mW.
+
+## Power-down current from clock feedthrough
+
+With clk running at power-down, every clock edge pushes about 25 fC into and out of vdd through the
+clock driver's input gate, which shows as spikes of +-0.5 mA. The first post-processing averaged the
+magnitude of each pin's current and read 5.6 uA at tt, almost all of it these spikes. The power-down
+current is a DC figure, so the post-processing now takes the average current of each pin over 19 ns and
+adds the magnitudes (0.1 uA at tt). tests/test_post.py holds a record with such spikes over 2 uA of
+leakage.
+
+## Offset ramps with flat parts
+
+The offset bench's record holds flat stretches before each ramp, where the slice's input does not
+rise, and the first post-processing refused it. The deck now writes a window marker that is high only
+while the inputs ramp, and the threshold is read inside it.
+
+## Timestep with XSPICE devices
+
+ngspice lowers the transient truncation tolerance trtol from 7 to 1 whenever a circuit holds XSPICE
+devices, here the d_cosim bridges. That tightens the timestep of the whole analog circuit, not only of the
+bridges: a 65 ns wake-up took 2,210 timepoints and 3.1 minutes. `set xtrtol=7` restores the usual value
+(1,293 timepoints, 2.0 minutes). The bridges' own edges are fixed by their rise and fall times and the
+events are breakpoints, so the looser control touches only the analog error estimate.
+
+## Latch leakage in reset at ff_hot
+
+A slice at power-down drew 0.91 uA at ff_hot (a DC run of one comparator with the bias lines at their
+power-down levels), 57 uA for the 63 slices against the 20 uA limit for the whole converter. Almost all of
+it was the latch's head switch, an 8 um pfet_01v8 at L = 0.15 um that is off in reset with the full supply
+across it. The head switch is now a 10 um pfet_01v8_hvt, and the slice draws under 10 nA in the same run.
+The latch still resolves 1 mV at the comparator input at ss_hot, its nodes splitting 0.67 ns after the
+clock edge.
+
+## SNDR of the first cut at tt
+
+The sine bench at tt gave 24.9 dB against 33 dB (sine at tt). We have looked at it three ways so far.
+
+1. The pin voltage itself is clean. A sine fitted to v(vin) over the conversion part of the record
+   leaves 0.25 mV rms, so neither the 50 ohm source nor the slices' input capacitance distorts the
+   input. The large kicks on vin (up to 110 mV) all fall in the calibration phase.
+2. Against a fixed delay, the codes look late by 0.3 to 0.6 ns and early by up to 0.1 ns depending
+   on level and direction. A development bench with three and then eight slices on ideal taps
+   (build/work, not kept) shows the same pattern, and each slice is described well by a first-order
+   filter of its input whose time constant grows from 0.34 ns at the bottom of the range to 0.48 ns
+   at the top, which is the preamp's bandwidth falling as its common level rises. A spread of
+   amplitude and phase between comparators is distortion for the converter.
+3. Two changes to the preamp were tried on that bench and dropped. Smaller bleed sinks (5.3 to
+   5.6 um instead of 5.9 um) lower the gain to 1.7 to 2.9 but leave the level-dependent response
+   unchanged, and a pair of switches that shorts the preamp outputs once the latch has decided made
+   no difference either. In the eight-slice offset bench the decisions near threshold also flip back
+   and forth over a few mV, which points to kickback through the shared taps and bias lines.
+
+The next step is a preamp whose bandwidth does not fall with the common level (smaller drain and latch
+loads on its outputs, or a load whose conductance does not vanish with the diode current) and a look at
+the taps' movement during conversion.
