@@ -131,10 +131,13 @@ def ramp(folder):
     vin = measure.sample(record["time"], [column(record, "v(vin)")], edges)[0]
     figures = {"missing_codes": measure.missing_codes(codes), "first_code": int(codes[0]), "last_code": int(codes[-1])}
     figures["wraps"] = int(np.count_nonzero(np.diff(codes) < -4))
-    if figures["missing_codes"] == 0:
-        lsb = (vrefp - vrefn) / 64
-        order = np.argsort(vin, kind="stable")
-        dnl, inl = measure.dnl_inl(measure.transitions_from_ramp(codes[order], vin[order]), lsb, vrefn + lsb)
+    # DNL and INL only where the ramp shows every transition; they are printed for the record
+    lsb = (vrefp - vrefn) / 64
+    order = np.argsort(vin, kind="stable")
+    levels = measure.transitions_from_ramp(codes[order], vin[order])
+    figures["transitions_found"] = int(np.count_nonzero(np.isfinite(levels)))
+    if figures["transitions_found"] == levels.size:
+        dnl, inl = measure.dnl_inl(levels, lsb, vrefn + lsb)
         figures["dnl_peak_lsb"] = float(np.max(np.abs(dnl)))
         figures["inl_peak_lsb"] = measure.peak_inl(inl)
     return figures

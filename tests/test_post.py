@@ -155,6 +155,20 @@ def test_ramp_counts_missing_codes(tmp_path):
     figures = post.ramp(tmp_path)
     assert figures["missing_codes"] == 1
     assert figures["first_code"] == 0 and figures["last_code"] == 63 and figures["wraps"] == 0
+    # a missing code still has both its transitions, at one level
+    assert figures["transitions_found"] == 63 and figures["dnl_peak_lsb"] == pytest.approx(1.0, abs=0.1)
+
+
+def test_ramp_leaves_out_dnl_without_every_transition(tmp_path):
+    lsb = (VREFP - VREFN) / 64
+    levels = VREFN + lsb * (np.arange(130) * 0.5 - 2)
+    codes = np.minimum(np.clip(np.floor((levels - VREFN) / lsb), 0, 63).astype(int), 62)
+    columns, edges = converter_record(list(codes), start_edge=2, en_rise=1e-9)
+    columns["v(vin)"] = np.interp(columns["time"], edges[2:2 + levels.size], levels)
+    write_record(tmp_path / "ramp.txt", columns)
+    figures = post.ramp(tmp_path)
+    assert figures["missing_codes"] == 1 and figures["transitions_found"] == 62
+    assert "dnl_peak_lsb" not in figures and "inl_peak_lsb" not in figures
 
 
 def test_main_fails_without_its_conditions(monkeypatch, tmp_path, capsys):

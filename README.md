@@ -28,7 +28,24 @@ Every figure below comes from the schematic (no layout is drawn yet), at the typ
 (tt, 1.80 V, 27 C) unless the row says otherwise. The run that made each figure is named beside it;
 `signoff sim signoff/shaflash.toml BENCH --corner tt` repeats it.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run | State |
+|---|---|---|---|---|
+| wake_time, power-down release to first calibrated code | at most 150 ns | 87.1 ns at tt; 87.3 ss_cold, 87.3 ss_hot, 87.0 ff_hot | wake | met |
+| convert, codes more than 1 LSB off after wake-up | 0 | 0 at tt, ss_hot and ff_hot; 12 of 32 at ss_cold | wake | open at ss_cold |
+| active_power, supply and reference pins at tt | at most 16 mW | 13.3 mW (the logic's own power is not at the pins in simulation) | wake at tt | met |
+| pd_current, power-down at ff_hot | at most 20 uA | 9.4 uA | wake at ff_hot | met |
+| ramp_codes, missing codes at 200 MS/s | 0 | 0 at tt and ss_hot; 2 at ff_hot; no figure at ss_cold (ngspice crashed in one run) | ramp | open |
+| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 0 | ramp at tt | met |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 5.0 mV at tt, 1.3 mV at ss_hot; no value in 5 of 8 samples at ff_hot and 3 of 8 at ss_cold | offset | open |
+| offset_before_cal (printed) | none | 13.6 mV at tt, 13.2 mV at ss_hot | offset | printed |
+| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples | at least 33 dB | 24.9 dB | sine at tt | open |
+| reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset | met |
+| inl_p99, sndr, sndr_35, model_match | | not built | model | open |
+| logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
+
+The SNDR of the first cut is held down by second harmonic at -34 dB: the preamp's bandwidth falls
+from 0.8 to 0.5 GHz as its common level rises, so the comparators at the top of the range see the
+tone later than those at the bottom. doc/notes/integration.md has the analysis.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.

@@ -63,6 +63,27 @@ The sine bench at tt gave 24.9 dB against 33 dB (sine at tt). We have looked at 
    no difference either. In the eight-slice offset bench the decisions near threshold also flip back
    and forth over a few mV, which points to kickback through the shared taps and bias lines.
 
+The spectrum of the 128 codes shows what dominates. The largest spur is the second harmonic, folded
+to bin 6, at -34 dB. A delay that grows linearly with the input level gives exactly that: with the
+time constant spread of 0.14 ns found above, the error is about 2 pi f A times 0.07 ns, or 4.8 mV
+against the 228 mV tone, -33.5 dB. The bandwidth falls with level because the diodes carry only the
+small difference between half the tail current and the bleed current: the tail loses 5% of its current
+as the common source rises at the top of the range, and the diode current then drops by 40%.
+
+A fourth change was tried on the eight-slice bench: a res_high_po resistor between the preamp outputs,
+which sets a floor on the differential conductance without moving the common level or the headroom. With
+40 kohm (gain 2.1 to 2.7 at tt) the fitted time constants lie between 0.10 and 0.16 ns at every tap; with
+20 kohm (gain 1.6 to 1.9) they are all within 0.06 ns. It is not in the converter yet, because the offset
+and trim budgets have to be set again around the lower gain.
+
 The next step is a preamp whose bandwidth does not fall with the common level (smaller drain and latch
 loads on its outputs, or a load whose conductance does not vanish with the diode current) and a look at
 the taps' movement during conversion.
+
+## ngspice crash at start-up
+
+One ramp run at ss_cold stopped with a segmentation fault (exit -11) after "Using KLU" and before the
+operating point. The kernel log puts it in a string lookup inside ngspice; one of the slice's
+development runs had stopped at the same address earlier. The same deck ran past that point when started
+again, so the fault does not follow the netlist. Nothing in the project works round it: a run that
+crashes gives no figure, and its row fails.
