@@ -32,6 +32,7 @@ headroom:
 test: all logic-lint unit signoff
 
 signoff: all
+	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 clean:

@@ -43,9 +43,10 @@ Every figure below comes from the schematic (no layout is drawn yet), at the typ
 | inl_p99, sndr, sndr_35, model_match | | not built | model | open |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
 
-The SNDR of the first cut is held down by second harmonic at -34 dB: the preamp's bandwidth falls
-from 0.8 to 0.5 GHz as its common level rises, so the comparators at the top of the range see the
-tone later than those at the bottom. doc/notes/integration.md has the analysis.
+The SNDR of the first cut is held down by second harmonic at -34 dB, because the preamp's bandwidth
+falls from 0.8 to 0.5 GHz as its common level rises, so the comparators at the top of the range see the
+tone later than those at the bottom. The taps also swing by 2.9 mV rms at mid-scale, coupled from vin
+through the input pairs. doc/notes/integration.md has the analysis.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.

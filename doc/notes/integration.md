@@ -46,7 +46,8 @@ clock edge.
 
 ## SNDR of the first cut at tt
 
-The sine bench at tt gave 24.9 dB against 33 dB (sine at tt). We have looked at it three ways so far.
+The sine bench at tt gave 24.9 dB against 33 dB (sine at tt). doc/plots/sine_tt.png shows its 128
+codes and their spectrum; `make sim` writes the same plot with shaflash/plot.py. We have looked at it three ways so far.
 
 1. The pin voltage itself is clean. A sine fitted to v(vin) over the conversion part of the record
    leaves 0.25 mV rms, so neither the 50 ohm source nor the slices' input capacitance distorts the
@@ -73,12 +74,24 @@ as the common source rises at the top of the range, and the diode current then d
 A fourth change was tried on the eight-slice bench: a res_high_po resistor between the preamp outputs,
 which sets a floor on the differential conductance without moving the common level or the headroom. With
 40 kohm (gain 2.1 to 2.7 at tt) the fitted time constants lie between 0.10 and 0.16 ns at every tap; with
-20 kohm (gain 1.6 to 1.9) they are all within 0.06 ns. It is not in the converter yet, because the offset
-and trim budgets have to be set again around the lower gain.
+20 kohm (gain 1.6 to 1.9) they are all within 0.06 ns. The whole converter with the 40 kohm resistor in every preamp gave
+27.9 dB in the sine bench at tt (a copy of the configuration that swaps in that preamp, run like the
+sine at tt), against 24.9 dB without it. Its spectrum puts the third harmonic (folded to bin 55) at
+-34.8 dB and the second at -37.7 dB, with a cluster of spurs at -41 dB next to the tone, so the second
+harmonic is no longer the main loss and the tap feedthrough below is the next suspect. The resistor is
+not in the committed preamp yet, because the offset and trim budgets have to be set again around the
+lower gain and every corner has to be run again.
+
+The taps move as well. A shorter copy of the sine run at tt that also saves five taps (45 converting
+cycles, build/work, not kept) shows tap 32 swinging 10.8 mV peak to peak (2.9 mV rms) during conversion,
+taps 20 and 45 about 9 mV, and taps 5 and 60 under 3.2 mV. That is the feedthrough of the review's
+finding 8: the crossing slices couple vin into their taps through the input pair's gate capacitance
+(16 um by 0.6 um lvt devices), and a mid tap of the 420 ohm string sits behind about 105 ohm. At 2.9 mV
+rms it costs about as much as the quantisation noise.
 
 The next step is a preamp whose bandwidth does not fall with the common level (smaller drain and latch
-loads on its outputs, or a load whose conductance does not vanish with the diode current) and a look at
-the taps' movement during conversion.
+loads on its outputs, or a load whose conductance does not vanish with the diode current) and less feedthrough onto
+the taps (a smaller input pair, or a lower string impedance).
 
 ## ngspice crash at start-up
 
