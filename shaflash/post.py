@@ -111,13 +111,13 @@ def wake(folder):
     last = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, after=en_rise)[-cycles - 1:]
     figures["active_mw"] = average(record, power, last[0], last[-1]) * 1e3
 
-    converted = valid
-    if np.count_nonzero(converted) < 12:
+    # valid rides with the code, so it marks the converted samples
+    if np.count_nonzero(valid) < 12:
         raise MeasureError("fewer than 12 converted codes after wake-up")
-    vin = measure.sample(record["time"], [column(record, "v(vin)")], edges[converted])[0]
+    vin = measure.sample(record["time"], [column(record, "v(vin)")], edges[valid])[0]
     ideal = measure.ideal_codes(vin, vrefn, (vrefp - vrefn) / 64)
-    figures["code_errors"] = measure.code_errors(codes[converted], ideal)
-    figures["codes_checked"] = int(np.count_nonzero(converted))
+    figures["code_errors"] = measure.code_errors(codes[valid], ideal)
+    figures["codes_checked"] = int(np.count_nonzero(valid))
     return figures
 
 
