@@ -75,4 +75,9 @@ Benches
 CI
 --
 
-CI_WALL_TIME
+``bash .ci/run`` on a clean clone of this revision, with an empty HOME, took 3,858 s (64 min) of wall
+time and 225 CPU-minutes, of which the sign-off run's spec check took 3,834 s. That run used five
+sign-off jobs rather than ``make test``'s six, because a development run shared the machine for its
+first quarter of an hour. The sign-off run starts the wake runs, then the 32 offset runs, then the ramp
+runs, and the sine run last, so the 24 minutes of the sine run are not overlapped with anything. The
+budget is 45 minutes on 8 cores; the figure is over it and is listed in ``signoff/pending`` as ci_time.

@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no layout is drawn yet), at the typ
 | convert, codes more than 1 LSB off after wake-up | 0 | 0 at tt, ss_hot and ff_hot; 12 of 32 at ss_cold | wake | open at ss_cold |
 | active_power, supply and reference pins at tt | at most 16 mW | 13.3 mW (the logic's own power is not at the pins in simulation) | wake at tt | met |
 | pd_current, power-down at ff_hot | at most 20 uA | 9.4 uA | wake at ff_hot | met |
-| ramp_codes, missing codes at 200 MS/s | 0 | 0 at tt and ss_hot; 2 at ff_hot; no figure at ss_cold (ngspice crashed in one run) | ramp | open |
+| ramp_codes, missing codes at 200 MS/s | 0 | 0 at tt, ss_cold and ss_hot; 2 at ff_hot | ramp | open at ff_hot |
 | ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 0 | ramp at tt | met |
 | offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 5.0 mV at tt, 1.3 mV at ss_hot; no value in 5 of 8 samples at ff_hot and 3 of 8 at ss_cold | offset | open |
 | offset_before_cal (printed) | none | 13.6 mV at tt, 13.2 mV at ss_hot | offset | printed |
