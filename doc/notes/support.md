@@ -15,8 +15,8 @@ iref flows into two nfet diode units, and an x4 mirror of eight units drives the
 | Parameter | Value | Sets |
 |---|---|---|
 | bias_wn | 1.0 um | iref diode (2 units) and mirror (8 units), L = 0.5 um |
-| bias_wbn | 0.75 um | vbn diode (2 units); a bleed of width W carries about 20 uA x W / (2 bias_wbn) |
-| bias_wp | 9.85 um | vbp diode at 80 uA, tail width x 80 / tail current |
+| bias_wbn | 2.0 um | vbn diode (2 units, L = 1 um like the bleed sinks); a bleed of width W carries about 20 uA x W / (2 bias_wbn) |
+| bias_wp | 66 um | vbp diode at 80 uA, tail width x 80 / tail current (56 um tail) |
 
 At wake-up a boost pulse (en and not en delayed by an RC, 23 ns at tt) switches onto vbp a second diode eight times the first together with a sink eight times the mirror, and four times the vbn branch onto vbn. Because the boost runs at the final current density, vbp slews from the rail and settles toward its final value with a ninth of the time constant, and nothing has to be undone when the boost ends. The release is ordered. The drain switches open first, while the two boost devices carry equal currents, and the boost gates are cut from vbp, iref and vbn four gate delays later. At power-down vbp is pulled to vdd, vbn to vss, and iref floats up to the compliance of its source.
 
@@ -125,3 +125,10 @@ The first tree, with pfets twice the nfets, gave a 153 ps rise at tt. After scal
 ### Power-good threshold
 
 The first detector (an lvt pfet sensing vddl against a weak constant sink) tripped at 52% of vdd at tt, and an inverter skewed the other way tripped at 39% (clock/pg_tt.sp). The trip point needs the pfet to be nearly off, so the pull-down must be the weak device. A 4 um lvt pfet against a 0.42 um by 4 um nfet trips at 78% at tt.
+
+## Sizes after integration
+
+The bias figures above were taken with an 8 um tail and 2 um bleeds (L = 0.5 um) as loads, and with
+bias_wp = 9.85 um and bias_wbn = 0.75 um. The preamp's tail is 56 um and its bleeds 5.9 um by 1 um, so
+the bias now uses bias_wp = 66 um and a vbn diode of 2 units of 2 um at L = 1 um (doc/notes/integration.md).
+The 63 tails put about 15 pF on vbp, and the start-up figures have not been run again with that load.
