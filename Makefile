@@ -20,7 +20,7 @@ generated: logic-glue-check
 
 # The main job: the converter at tt wakes, calibrates and converts the tone.
 sim: all
-	$(SIGNOFF) sim signoff/shaflash.toml sine --corner tt | tee build/sim.log
+	$(SIGNOFF) sim signoff/shaflash.toml sine --corner tt
 	$(PYTHON) -m shaflash.plot sine build/signoff/shaflash.sim.sine/spec/sine/tt build/sine.png
 
 unit:
