@@ -9,6 +9,13 @@ SIGNOFF_JOBS ?= 6
 
 all: logic generated
 
+# The Python packages that measurement, tests and plots import, installed once per change.
+PYTHON_DEPS := build/python-deps.stamp
+$(PYTHON_DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 include rtl/logic.mk
 
 # The committed netlists must be what their generators write now.
@@ -17,21 +24,22 @@ generated: logic-glue-check
 	$(PYTHON) tools/gen_top.py build/generated
 	cmp build/generated/circuits/shaflash.sp circuits/shaflash.sp
 	cmp build/generated/benches/offset_top.sp benches/offset_top.sp
+	cmp build/generated/benches/bias_tails.sp benches/bias_tails.sp
 
 # The main job: the converter at tt wakes, calibrates and converts the tone.
-sim: all
+sim: all $(PYTHON_DEPS)
 	$(SIGNOFF) sim signoff/shaflash.toml sine --corner tt
 	$(PYTHON) -m shaflash.plot sine build/signoff/shaflash.sim.sine/spec/sine/tt build/sine.png
 
-unit:
+unit: $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q tests
 
-headroom:
+headroom: $(PYTHON_DEPS)
 	$(PYTHON) -m shaflash.headroom
 
 test: all logic-lint unit signoff
 
-signoff: all
+signoff: all $(PYTHON_DEPS)
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 

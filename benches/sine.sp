@@ -18,8 +18,8 @@ xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 vali
 .control
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
+save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(xdut.tap32)
 tran 100p $&tstop
-wrdata sine.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
+wrdata sine.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(xdut.tap32)
 .endc
 .end

@@ -1,4 +1,4 @@
-shaflash wake: power-down leakage, wake-up and calibration, then 20 cycles of conversion
+shaflash wake: power-down leakage, wake-up and calibration, then 20 cycles converting a fast tone
 .include harness.sp
 .include ../circuits/shaflash.sp
 
@@ -10,16 +10,11 @@ shaflash wake: power-down leakage, wake-up and calibration, then 20 cycles of co
 ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 vcal_en cal_en_source 0 {vdd}
 
-* vin: a staircase of code centres that steps at the falling edges, through 50 ohm
-vvin vin_source 0 pwl(0 {vrefn+0.5*lsb}
-+ {1*tclk-30p} {vrefn+0.5*lsb} {1*tclk} {vrefn+63.5*lsb} {2*tclk-30p} {vrefn+63.5*lsb} {2*tclk} {vrefn+31.5*lsb}
-+ {3*tclk-30p} {vrefn+31.5*lsb} {3*tclk} {vrefn+32.5*lsb} {4*tclk-30p} {vrefn+32.5*lsb} {4*tclk} {vrefn+1.5*lsb}
-+ {5*tclk-30p} {vrefn+1.5*lsb} {5*tclk} {vrefn+62.5*lsb} {6*tclk-30p} {vrefn+62.5*lsb} {6*tclk} {vrefn+15.5*lsb}
-+ {7*tclk-30p} {vrefn+15.5*lsb} {7*tclk} {vrefn+47.5*lsb} {8*tclk-30p} {vrefn+47.5*lsb} {8*tclk} {vrefn+8.5*lsb}
-+ {9*tclk-30p} {vrefn+8.5*lsb} {9*tclk} {vrefn+55.5*lsb} {10*tclk-30p} {vrefn+55.5*lsb} {10*tclk} {vrefn+23.5*lsb}
-+ {11*tclk-30p} {vrefn+23.5*lsb} {11*tclk} {vrefn+40.5*lsb} {12*tclk-30p} {vrefn+40.5*lsb} {12*tclk} {vrefn+4.5*lsb}
-+ {13*tclk-30p} {vrefn+4.5*lsb} {13*tclk} {vrefn+58.5*lsb} {14*tclk-30p} {vrefn+58.5*lsb} {14*tclk} {vrefn+27.5*lsb}
-+ {15*tclk-30p} {vrefn+27.5*lsb} {15*tclk} {vrefn+36.5*lsb} {16*tclk-30p} {vrefn+36.5*lsb} {16*tclk} {vrefn+0.5*lsb}) r=0
+* vin: the -1 dBFS tone of the sine bench through 50 ohm, so that the first codes after
+* calibration are judged on an input that moves by up to 17 LSB a nanosecond
+.param fin={61/128*fs}
+.param amplitude={0.5*(vrefp-vrefn)*pwr(10,-1/20)}
+vvin vin_source 0 sin({0.5*(vrefp+vrefn)} {amplitude} {fin})
 rvin vin_source vin 50
 
 xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 valid vddl vdd vss shaflash

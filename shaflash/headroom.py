@@ -13,16 +13,27 @@ TEMPLATE = ROOT / "benches" / "preamp_headroom.sp"
 PREAMP = ROOT / "circuits" / "preamp.sp"
 WORK = ROOT / "build" / "headroom"
 
-# name: (process, vdd, temperature)
+# name: (process, vdd, temperature, resistor and capacitor corner), as the locked corners
 CORNERS = {
-    "ss_cold": ("ss", 1.62, -40),
-    "ss_hot": ("ss", 1.62, 125),
-    "ff_hot": ("ff", 1.98, 125),
+    "ss_cold": ("ss", 1.62, -40, "high"),
+    "ss_hot": ("ss", 1.62, 125, "high"),
+    "ff_hot": ("ff", 1.98, 125, "low"),
 }
+MODEL_FILES = (
+    "continuous/parameters_fet_{process}.spice", "continuous/parameters_res_{passive}.spice",
+    "continuous/parameters_cap_{passive}.spice", "continuous/models_global.spice",
+    "continuous/models_fet.spice", "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice", "corners/{process}.spice",
+    "rescap/res_{passive}__cap_{passive}.spice", "rescap/res_{passive}__cap_{passive}__lin.spice",
+)
 
 # 50 mV keeps every device out of the knee, where output conductance rises and
 # the gain starts to fold, with room for a few mV of mismatch and layout.
 MARGIN = 0.050
+# The tail needs more at ss_cold, where its current would otherwise sag with the
+# input level and move the gain and delay of the top comparators.
+TAIL = "xtail"
+TAIL_MARGIN = {"ss_cold": 0.100}
 
 SWEEP_START = 0.100
 SWEEP_STOP = 0.612
@@ -71,7 +82,9 @@ def vector_name(instance):
 
 
 def render(template, corner, devices):
-    process, vdd, temp = CORNERS[corner]
+    process, vdd, temp, passive = CORNERS[corner]
+    models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
+    includes = [f".include {models / name.format(process=process, passive=passive)}" for name in MODEL_FILES]
     saves = []
     margins = []
     for instance, model, _ in devices:
@@ -79,8 +92,7 @@ def render(template, corner, devices):
         saves.append(f".save @{path}[vds] @{path}[vdsat]")
         margins.append(f"let {vector_name(instance)} = abs(@{path}[vds]) - abs(@{path}[vdsat])")
     fields = {
-        "pdk_root": os.environ.get("PDK_ROOT", ""),
-        "process": process,
+        "models": "\n".join(includes),
         "preamp": str(PREAMP),
         "temp": str(temp),
         "vdd": f"{vdd:g}",
@@ -170,6 +182,10 @@ def run_corner(corner, devices, template):
     return worst
 
 
+def required(corner, instance):
+    return TAIL_MARGIN.get(corner, MARGIN) if instance == TAIL else MARGIN
+
+
 def table(devices, results):
     corners = list(CORNERS)
     lines = ["Smallest V_DS - V_DSAT over 0.100 to 0.612 V, mV (input level, differential)", ""]
@@ -196,21 +212,21 @@ def main():
         return 1
 
     print(table(devices, results))
-    failures = [(corner, instance, margin)
+    failures = [(corner, instance, margin, required(corner, instance))
                 for corner, worst in results.items()
                 for instance, (margin, _, _) in worst.items()
-                if margin < MARGIN]
+                if margin < required(corner, instance)]
     missing = [(corner, instance) for corner in CORNERS for instance, _, _ in devices
                if instance not in results.get(corner, {})]
     print()
     for corner, instance in missing:
         print(f"missing: {instance} at {corner}")
-    for corner, instance, margin in failures:
-        print(f"below {MARGIN * 1e3:.0f} mV: {instance} at {corner} ({margin * 1e3:.0f} mV)")
+    for corner, instance, margin, limit in failures:
+        print(f"below {limit * 1e3:.0f} mV: {instance} at {corner} ({margin * 1e3:.0f} mV)")
     if failures or missing:
         print("headroom: FAIL")
         return 1
-    print(f"headroom: PASS (margin {MARGIN * 1e3:.0f} mV)")
+    print(f"headroom: PASS (margin {MARGIN * 1e3:.0f} mV, tail {TAIL_MARGIN['ss_cold'] * 1e3:.0f} mV at ss_cold)")
     return 0
 
 

@@ -157,6 +157,39 @@ def ideal_codes(inputs, low, lsb):
     return np.clip(np.floor((np.asarray(inputs, dtype=float) - low) / lsb), 0, CODES - 1).astype(int)
 
 
+def interpolate(times, values, instants):
+    """A signal's value at each instant, interpolated between its points."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) < 0) or values.shape != times.shape:
+        raise MeasureError("a signal needs a rising time column and one value a point")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the signal holds a value that is not finite")
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < times[0] or instants.max() > times[-1]):
+        raise MeasureError("an instant lies outside the record")
+    return np.interp(instants, times, values)
+
+
+def aligned_code_errors(times, inputs, edges, codes, low, lsb, delays, tolerance=1):
+    """(errors, delay): codes more than the tolerance from the ideal code of the input read a common
+    delay before each sampling edge, for the delay among delays that fits the codes best (least squares).
+
+    A flash with no track-and-hold samples a fixed time before its clock edge; that delay is the
+    converter's aperture delay, not an error, while a delay that changes from code to code is."""
+    codes = _codes(codes)
+    edges = np.asarray(edges, dtype=float)
+    if edges.shape != codes.shape:
+        raise MeasureError("each code needs its sampling edge")
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0:
+        raise MeasureError("give at least one delay to try")
+    fits = [(int(np.sum((codes - ideal_codes(interpolate(times, inputs, edges - delay), low, lsb)) ** 2)), float(delay))
+            for delay in delays]
+    delay = min(fits)[1]
+    ideal = ideal_codes(interpolate(times, inputs, edges - delay), low, lsb)
+    return code_errors(codes, ideal, tolerance), delay
+
+
 def code_errors(codes, ideal, tolerance=1):
     """Codes more than the tolerance away from the ideal code."""
     codes, ideal = _codes(codes), _codes(ideal)

@@ -18,6 +18,8 @@ from .measure import MeasureError
 # falling-edge register, rising-edge register and two counter stages.
 LATENCY = 4
 READ_BEFORE = 0.4e-9
+# The comparators sample the input about 0.15 to 0.25 ns before the clock edge (preamp and switch).
+APERTURE_DELAYS = np.arange(0, 601e-12, 10e-12)
 OFFSET_SLICES = (1, 9, 18, 27, 36, 45, 54, 63)
 SINE_SAMPLES, SINE_CYCLES = 128, 61
 
@@ -114,9 +116,10 @@ def wake(folder):
     # valid rides with the code, so it marks the converted samples
     if np.count_nonzero(valid) < 12:
         raise MeasureError("fewer than 12 converted codes after wake-up")
-    vin = measure.sample(record["time"], [column(record, "v(vin)")], edges[valid])[0]
-    ideal = measure.ideal_codes(vin, vrefn, (vrefp - vrefn) / 64)
-    figures["code_errors"] = measure.code_errors(codes[valid], ideal)
+    errors, delay = measure.aligned_code_errors(record["time"], column(record, "v(vin)"), edges[valid], codes[valid],
+                                                vrefn, (vrefp - vrefn) / 64, APERTURE_DELAYS)
+    figures["code_errors"] = errors
+    figures["aperture_ps"] = delay * 1e12
     figures["codes_checked"] = int(np.count_nonzero(valid))
     return figures
 
@@ -190,13 +193,18 @@ def threshold(inputs, decisions):
 def sine(folder):
     vdd, _, _ = conditions()
     record = read_record(folder / "sine.txt")
-    _, codes, valid = code_stream(record, vdd)
-    codes = codes[valid]
+    edges, codes, valid = code_stream(record, vdd)
+    codes, edges = codes[valid], edges[valid]
     if codes.size < SINE_SAMPLES:
         raise MeasureError(f"only {codes.size} valid codes, fewer than {SINE_SAMPLES}")
-    codes = codes[:SINE_SAMPLES]
+    codes, edges = codes[:SINE_SAMPLES], edges[:SINE_SAMPLES]
     np.savetxt(folder / "sine_codes.txt", codes, fmt="%d")
-    return {"sndr_db": measure.sndr_db(codes, SINE_CYCLES), "enob_bits": (measure.sndr_db(codes, SINE_CYCLES) - 1.76) / 6.02}
+    sndr = measure.sndr_db(codes, SINE_CYCLES)
+    # the middle tap's swing over the converted samples, about its own mean
+    tap = column(record, "v(xdut.tap32)")
+    mean = average(record, tap, edges[0], edges[-1])
+    swing = np.sqrt(average(record, (tap - mean) ** 2, edges[0], edges[-1]))
+    return {"sndr_db": sndr, "enob_bits": (sndr - 1.76) / 6.02, "tap32_swing_mv": swing * 1e3}
 
 
 BENCHES = {"wake": wake, "ramp": ramp, "offset": offset, "sine": sine}

@@ -228,3 +228,53 @@ def test_code_errors_count_beyond_one_lsb_either_way():
     assert measure.code_errors(ideal, codes) == 2
     with pytest.raises(MeasureError):
         measure.code_errors(codes[:4], ideal)
+
+
+# code errors on a moving input, with the aperture delay found
+
+def tone_record(delay=0.2e-9, points=20001):
+    times = np.linspace(0, 100e-9, points)
+    inputs = 0.356 + 0.228 * np.sin(2 * np.pi * 95.3125e6 * times)
+    edges = 10e-9 + 5e-9 * np.arange(16)
+    codes = measure.ideal_codes(np.interp(edges - delay, times, inputs), LOW, LSB)
+    return times, inputs, edges, codes
+
+
+DELAYS = np.arange(0, 501e-12, 10e-12)
+
+
+def test_aperture_delay_is_found_and_is_no_error():
+    times, inputs, edges, codes = tone_record(0.2e-9)
+    errors, delay = measure.aligned_code_errors(times, inputs, edges, codes, LOW, LSB, DELAYS)
+    assert errors == 0
+    assert abs(delay - 0.2e-9) < 15e-12
+
+
+def test_a_fixed_read_at_the_edge_would_miss_the_aperture():
+    times, inputs, edges, codes = tone_record(0.2e-9)
+    errors, _ = measure.aligned_code_errors(times, inputs, edges, codes, LOW, LSB, [0.0])
+    assert errors > 4
+
+
+@pytest.mark.parametrize("where", [0, 15])
+def test_one_wrong_code_among_aligned_ones(where):
+    times, inputs, edges, codes = tone_record(0.3e-9)
+    codes = codes.copy()
+    codes[where] = codes[where] + 3 if codes[where] < 60 else codes[where] - 3
+    errors, delay = measure.aligned_code_errors(times, inputs, edges, codes, LOW, LSB, DELAYS)
+    assert errors == 1
+    assert abs(delay - 0.3e-9) < 50e-12
+
+
+def test_code_errors_need_an_edge_a_code_and_a_finite_input():
+    times, inputs, edges, codes = tone_record()
+    with pytest.raises(MeasureError):
+        measure.aligned_code_errors(times, inputs, edges[:-1], codes, LOW, LSB, DELAYS)
+    with pytest.raises(MeasureError):
+        measure.aligned_code_errors(times, inputs, edges, codes, LOW, LSB, [])
+    broken = inputs.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.aligned_code_errors(times, broken, edges, codes, LOW, LSB, DELAYS)
+    with pytest.raises(MeasureError):
+        measure.aligned_code_errors(times, inputs, edges + 1e-6, codes, LOW, LSB, DELAYS)

@@ -177,3 +177,36 @@ def test_main_fails_without_its_conditions(monkeypatch, tmp_path, capsys):
     assert post.main(["wake"]) == 1
     assert "error" in capsys.readouterr().err
     assert post.main(["nothing"]) == 2
+
+
+def sine_record(tap_amplitude, tap_mean=0.356):
+    lsb = (VREFP - VREFN) / 64
+    samples = np.arange(140)
+    tone = 0.356 + 0.2282 * np.sin(2 * np.pi * 61 / 128 * samples + 0.3)
+    codes = np.clip(np.floor((tone - VREFN) / lsb), 0, 63).astype(int)
+    columns, edges = converter_record(list(codes), start_edge=2, en_rise=1e-9, step=50e-12)
+    times = columns["time"]
+    columns["v(vin)"] = np.full(times.size, 0.356)
+    columns["v(xdut.tap32)"] = tap_mean + tap_amplitude * np.sin(2 * np.pi * 95.3125e6 * times)
+    return columns
+
+
+def test_sine_figures_from_a_synthetic_record(tmp_path):
+    write_record(tmp_path / "sine.txt", sine_record(2e-3))
+    figures = post.sine(tmp_path)
+    # an ideal 6-bit quantiser of a -1 dBFS tone
+    assert 35 < figures["sndr_db"] < 38
+    assert figures["tap32_swing_mv"] == pytest.approx(2 / np.sqrt(2), rel=0.02)
+
+
+def test_sine_tap_swing_ignores_the_tap_level(tmp_path):
+    write_record(tmp_path / "sine.txt", sine_record(1e-3, tap_mean=0.4))
+    assert post.sine(tmp_path)["tap32_swing_mv"] == pytest.approx(1 / np.sqrt(2), rel=0.02)
+
+
+def test_sine_refuses_a_record_without_the_tap(tmp_path):
+    columns = sine_record(1e-3)
+    del columns["v(xdut.tap32)"]
+    write_record(tmp_path / "sine.txt", columns)
+    with pytest.raises(MeasureError):
+        post.sine(tmp_path)
