@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A whole-converter run holds about 3.3 GB, so six at once fit in 24 GB.
 SIGNOFF_JOBS ?= 6
 
-.PHONY: all logic generated sim test unit headroom signoff clean
+.PHONY: all logic generated sim test unit headroom signoff crossed clean
 
 all: logic generated
 
@@ -17,6 +17,7 @@ $(PYTHON_DEPS): requirements.txt
 	touch $@
 
 include rtl/logic.mk
+include layout/layout.mk
 
 # The committed netlists must be what their generators write now.
 generated: logic-glue-check
@@ -39,9 +40,13 @@ headroom: $(PYTHON_DEPS)
 
 test: all logic-lint unit signoff
 
-signoff: all $(PYTHON_DEPS)
+signoff: all layout $(PYTHON_DEPS)
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+
+# Block benches at the crossed corners of benches/crossed.toml, outside CI.
+crossed: all $(PYTHON_DEPS)
+	$(SIGNOFF) sim benches/crossed.toml preamp bias reset -j 3 --out build/crossed
 
 clean:
 	rm -rf build

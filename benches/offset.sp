@@ -1,55 +1,59 @@
-shaflash offset: eight slices on their own inputs, calibrated then ramped across their taps, then woken with cal_en low and ramped again
+shaflash offset: eight slices on their own inputs, each threshold found by a search on its vin, after calibration and again with cal_en low
 .include harness.sp
 .include offset_top.sp
 
-* first wake calibrates; the second, with cal_en low, keeps every trim at zero
+* The first wake calibrates. sel falls about 13.5 cycles after en, and the search then
+* takes 17 cycles. The second wake, with cal_en low, keeps every trim at zero and
+* reaches vin about 4 cycles sooner.
 .param ten1=5n
-.param tramp1={ten1+18*tclk}
-.param span1=8m
-.param cycles1=32
-.param toff={tramp1+(cycles1+2)*tclk}
+.param toff={ten1+34*tclk}
 .param ten2={toff+4*tclk}
-.param tramp2={ten2+18*tclk}
-.param span2=30m
-.param cycles2=40
-.param tstop={tramp2+(cycles2+2)*tclk}
+.param tstop={ten2+30*tclk}
 .csparam tstop={tstop}
+.csparam tclk={tclk}
+.csparam vrefn={vrefn}
+.csparam lsb={lsb}
+.csparam vdd={vdd}
 
 ven en_source 0 pwl(0 0 {ten1} 0 {ten1+100p} {vdd} {toff} {vdd} {toff+100p} 0 {ten2} 0 {ten2+100p} {vdd})
 vcal_en cal_en_source 0 pwl(0 {vdd} {toff+tclk} {vdd} {toff+tclk+100p} 0)
 
-* marks the two ramps for the measurement
-vwindow window 0 pwl(0 0 {tramp1} 0 {tramp1+10p} 1 {tramp1+cycles1*tclk} 1 {tramp1+cycles1*tclk+10p} 0
-+ {tramp2} 0 {tramp2+10p} 1 {tramp2+cycles2*tclk} 1 {tramp2+cycles2*tclk+10p} 0)
-
-* each input ramps across its own nominal tap, through 50 ohm
-vvin1 vin1_source 0 pwl(0 {vrefn+1*lsb-span1} {tramp1} {vrefn+1*lsb-span1} {tramp1+cycles1*tclk} {vrefn+1*lsb+span1} {ten2} {vrefn+1*lsb-span2} {tramp2} {vrefn+1*lsb-span2} {tramp2+cycles2*tclk} {vrefn+1*lsb+span2})
+* each input starts on its nominal tap; the search below moves it through 50 ohm
+vvin1 vin1_source 0 dc {vrefn+1*lsb}
 rvin1 vin1_source vin1 50
-vvin9 vin9_source 0 pwl(0 {vrefn+9*lsb-span1} {tramp1} {vrefn+9*lsb-span1} {tramp1+cycles1*tclk} {vrefn+9*lsb+span1} {ten2} {vrefn+9*lsb-span2} {tramp2} {vrefn+9*lsb-span2} {tramp2+cycles2*tclk} {vrefn+9*lsb+span2})
+vvin9 vin9_source 0 dc {vrefn+9*lsb}
 rvin9 vin9_source vin9 50
-vvin18 vin18_source 0 pwl(0 {vrefn+18*lsb-span1} {tramp1} {vrefn+18*lsb-span1} {tramp1+cycles1*tclk} {vrefn+18*lsb+span1} {ten2} {vrefn+18*lsb-span2} {tramp2} {vrefn+18*lsb-span2} {tramp2+cycles2*tclk} {vrefn+18*lsb+span2})
+vvin18 vin18_source 0 dc {vrefn+18*lsb}
 rvin18 vin18_source vin18 50
-vvin27 vin27_source 0 pwl(0 {vrefn+27*lsb-span1} {tramp1} {vrefn+27*lsb-span1} {tramp1+cycles1*tclk} {vrefn+27*lsb+span1} {ten2} {vrefn+27*lsb-span2} {tramp2} {vrefn+27*lsb-span2} {tramp2+cycles2*tclk} {vrefn+27*lsb+span2})
+vvin27 vin27_source 0 dc {vrefn+27*lsb}
 rvin27 vin27_source vin27 50
-vvin36 vin36_source 0 pwl(0 {vrefn+36*lsb-span1} {tramp1} {vrefn+36*lsb-span1} {tramp1+cycles1*tclk} {vrefn+36*lsb+span1} {ten2} {vrefn+36*lsb-span2} {tramp2} {vrefn+36*lsb-span2} {tramp2+cycles2*tclk} {vrefn+36*lsb+span2})
+vvin36 vin36_source 0 dc {vrefn+36*lsb}
 rvin36 vin36_source vin36 50
-vvin45 vin45_source 0 pwl(0 {vrefn+45*lsb-span1} {tramp1} {vrefn+45*lsb-span1} {tramp1+cycles1*tclk} {vrefn+45*lsb+span1} {ten2} {vrefn+45*lsb-span2} {tramp2} {vrefn+45*lsb-span2} {tramp2+cycles2*tclk} {vrefn+45*lsb+span2})
+vvin45 vin45_source 0 dc {vrefn+45*lsb}
 rvin45 vin45_source vin45 50
-vvin54 vin54_source 0 pwl(0 {vrefn+54*lsb-span1} {tramp1} {vrefn+54*lsb-span1} {tramp1+cycles1*tclk} {vrefn+54*lsb+span1} {ten2} {vrefn+54*lsb-span2} {tramp2} {vrefn+54*lsb-span2} {tramp2+cycles2*tclk} {vrefn+54*lsb+span2})
+vvin54 vin54_source 0 dc {vrefn+54*lsb}
 rvin54 vin54_source vin54 50
-vvin63 vin63_source 0 pwl(0 {vrefn+63*lsb-span1} {tramp1} {vrefn+63*lsb-span1} {tramp1+cycles1*tclk} {vrefn+63*lsb+span1} {ten2} {vrefn+63*lsb-span2} {tramp2} {vrefn+63*lsb-span2} {tramp2+cycles2*tclk} {vrefn+63*lsb+span2})
+vvin63 vin63_source 0 dc {vrefn+63*lsb}
 rvin63 vin63_source vin63 50
+
+* markers of the search for the measurement: a trial decision, and one of the last four checks
+vtrial trial 0 dc 0
+vcheck check 0 dc 0
 
 xdut vin1 vin9 vin18 vin27 vin36 vin45 vin54 vin63 vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 valid vddl vdd vss offset_top
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(valid) v(window) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
-+ v(vin9) v(xdut.tap9) v(xdut.dout8) v(vin18) v(xdut.tap18) v(xdut.dout17)
-+ v(vin27) v(xdut.tap27) v(xdut.dout26) v(vin36) v(xdut.tap36) v(xdut.dout35)
-+ v(vin45) v(xdut.tap45) v(xdut.dout44) v(vin54) v(xdut.tap54) v(xdut.dout53)
-+ v(vin63) v(xdut.tap63) v(xdut.dout62) v(xdut.trim0_4) v(xdut.trim0_3) v(xdut.trim0_2)
+save v(en) v(xdut.sel) v(xdut.clkl_1) v(trial) v(check) v(vin1_source) v(vin1) v(xdut.tap1)
++ v(xdut.xc1.outp) v(xdut.xc1.outn) v(xdut.dout0) v(vin9_source) v(vin9) v(xdut.tap9)
++ v(xdut.xc9.outp) v(xdut.xc9.outn) v(xdut.dout8) v(vin18_source) v(vin18) v(xdut.tap18)
++ v(xdut.xc18.outp) v(xdut.xc18.outn) v(xdut.dout17) v(vin27_source) v(vin27) v(xdut.tap27)
++ v(xdut.xc27.outp) v(xdut.xc27.outn) v(xdut.dout26) v(vin36_source) v(vin36) v(xdut.tap36)
++ v(xdut.xc36.outp) v(xdut.xc36.outn) v(xdut.dout35) v(vin45_source) v(vin45) v(xdut.tap45)
++ v(xdut.xc45.outp) v(xdut.xc45.outn) v(xdut.dout44) v(vin54_source) v(vin54) v(xdut.tap54)
++ v(xdut.xc54.outp) v(xdut.xc54.outn) v(xdut.dout53) v(vin63_source) v(vin63) v(xdut.tap63)
++ v(xdut.xc63.outp) v(xdut.xc63.outn) v(xdut.dout62) v(xdut.trim0_4) v(xdut.trim0_3) v(xdut.trim0_2)
 + v(xdut.trim0_1) v(xdut.trim0_0) v(xdut.trim8_4) v(xdut.trim8_3) v(xdut.trim8_2) v(xdut.trim8_1)
 + v(xdut.trim8_0) v(xdut.trim17_4) v(xdut.trim17_3) v(xdut.trim17_2) v(xdut.trim17_1)
 + v(xdut.trim17_0) v(xdut.trim26_4) v(xdut.trim26_3) v(xdut.trim26_2) v(xdut.trim26_1)
@@ -58,12 +62,140 @@ save v(en) v(valid) v(window) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
 + v(xdut.trim44_0) v(xdut.trim53_4) v(xdut.trim53_3) v(xdut.trim53_2) v(xdut.trim53_1)
 + v(xdut.trim53_0) v(xdut.trim62_4) v(xdut.trim62_3) v(xdut.trim62_2) v(xdut.trim62_1)
 + v(xdut.trim62_0)
+
+* The search needs the full truncation control: with xtrtol = 7 the latches' decisions
+* within a few mV of threshold are not repeatable (doc/notes/integration.md).
+unset xtrtol
+
+set stop_at = 6n
+stop when time > $stop_at
 tran 100p $&tstop
-wrdata offset.txt v(en) v(valid) v(window) v(xdut.clkl_1) v(vin1) v(xdut.tap1) v(xdut.dout0)
-+ v(vin9) v(xdut.tap9) v(xdut.dout8) v(vin18) v(xdut.tap18) v(xdut.dout17)
-+ v(vin27) v(xdut.tap27) v(xdut.dout26) v(vin36) v(xdut.tap36) v(xdut.dout35)
-+ v(vin45) v(xdut.tap45) v(xdut.dout44) v(vin54) v(xdut.tap54) v(xdut.dout53)
-+ v(vin63) v(xdut.tap63) v(xdut.dout62) v(xdut.trim0_4) v(xdut.trim0_3) v(xdut.trim0_2)
+
+* Search, one decision a cycle, MSB first in overlapping steps of 50 uV codes, so that a
+* decision taken before the input had quite settled is corrected later. The transient stops
+* 1 ns after each falling edge of the clock, when sel has moved and dout still holds the
+* last decision, and the inputs then have 2 ns to settle before the next strobe. The codes
+* of the highest 0 and the lowest 1 are tried twice more, 3 codes further out, to check
+* that the decisions near threshold repeat. Waiting one more cycle after sel falls gives
+* the first trial a whole cycle on vin. en low clears the search.
+* ngspice 45 stops with a segmentation fault if a vector is made before the first analysis
+* of a deck that holds a d_cosim instance, so the search's state is made here.
+let steps = vector(12)
+let steps[0] = 460
+let steps[1] = 250
+let steps[2] = 136
+let steps[3] = 74
+let steps[4] = 40
+let steps[5] = 22
+let steps[6] = 12
+let steps[7] = 7
+let steps[8] = 4
+let steps[9] = 2
+let steps[10] = 1
+let steps[11] = 1
+let code = vector(8) * 0
+let low = vector(8) * 0
+let high = vector(8) * 0
+let found_low = vector(8) * 0
+let found_high = vector(8) * 0
+let started = 0
+let step = 0
+let trial_on = 0
+let check_on = 0
+let sel_was_low = 0
+let cycle = 1
+let stop_at = cycle * tclk + 1n
+
+while stop_at < tstop - tclk
+  delete all
+  let en_now = v(en)
+  let n = length(en_now)
+  let sel_now = v(xdut.sel)
+  let en_high = en_now[n-1] > vdd / 2
+  let sel_low = sel_now[n-1] < vdd / 2
+  if en_high = 0
+    let code = vector(8) * 0
+    let low = vector(8) * 0
+    let high = vector(8) * 0
+    let found_low = vector(8) * 0
+    let found_high = vector(8) * 0
+    let started = 0
+    let step = 0
+    let trial_on = 0
+    let check_on = 0
+    let sel_was_low = 0
+  else
+    if started = 0
+      if sel_was_low
+        let started = 1
+        let trial_on = 1
+      end
+    else
+      if trial_on
+        let k = 0
+        foreach index 0 8 17 26 35 44 53 62
+          let dout = v(xdut.dout$index)
+          let decided = dout[n-1] > vdd / 2
+          let now = code[k]
+          if step < 12
+            if decided
+              if found_high[k] = 0 or now < high[k]
+                let high[k] = now
+              end
+              let found_high[k] = 1
+              let code[k] = now - steps[step]
+            else
+              if found_low[k] = 0 or now > low[k]
+                let low[k] = now
+              end
+              let found_low[k] = 1
+              let code[k] = now + steps[step]
+            end
+          end
+          if step = 11 or step = 14
+            let code[k] = low[k] - 3
+          end
+          if step = 12 or step = 13
+            let code[k] = high[k] + 3
+          end
+          if step = 15
+            let code[k] = 0
+          end
+          let k = k + 1
+        end
+        let check_on = step >= 11 and step < 15
+        if step = 15
+          let trial_on = 0
+        end
+        let step = step + 1
+      end
+    end
+    let sel_was_low = sel_low
+  end
+  let k = 0
+  foreach number 1 9 18 27 36 45 54 63
+    let level = vrefn + $number * lsb + code[k] * 50u
+    alter vvin$number dc = $&level
+    let k = k + 1
+  end
+  alter vtrial dc = $&trial_on
+  alter vcheck dc = $&check_on
+  let cycle = cycle + 1
+  let stop_at = cycle * tclk + 1n
+  stop when time > $&stop_at
+  resume
+end
+delete all
+resume
+wrdata offset.txt v(en) v(xdut.sel) v(xdut.clkl_1) v(trial) v(check) v(vin1_source) v(vin1)
++ v(xdut.tap1) v(xdut.xc1.outp) v(xdut.xc1.outn) v(xdut.dout0) v(vin9_source) v(vin9) v(xdut.tap9)
++ v(xdut.xc9.outp) v(xdut.xc9.outn) v(xdut.dout8) v(vin18_source) v(vin18) v(xdut.tap18)
++ v(xdut.xc18.outp) v(xdut.xc18.outn) v(xdut.dout17) v(vin27_source) v(vin27) v(xdut.tap27)
++ v(xdut.xc27.outp) v(xdut.xc27.outn) v(xdut.dout26) v(vin36_source) v(vin36) v(xdut.tap36)
++ v(xdut.xc36.outp) v(xdut.xc36.outn) v(xdut.dout35) v(vin45_source) v(vin45) v(xdut.tap45)
++ v(xdut.xc45.outp) v(xdut.xc45.outn) v(xdut.dout44) v(vin54_source) v(vin54) v(xdut.tap54)
++ v(xdut.xc54.outp) v(xdut.xc54.outn) v(xdut.dout53) v(vin63_source) v(vin63) v(xdut.tap63)
++ v(xdut.xc63.outp) v(xdut.xc63.outn) v(xdut.dout62) v(xdut.trim0_4) v(xdut.trim0_3) v(xdut.trim0_2)
 + v(xdut.trim0_1) v(xdut.trim0_0) v(xdut.trim8_4) v(xdut.trim8_3) v(xdut.trim8_2) v(xdut.trim8_1)
 + v(xdut.trim8_0) v(xdut.trim17_4) v(xdut.trim17_3) v(xdut.trim17_2) v(xdut.trim17_1)
 + v(xdut.trim17_0) v(xdut.trim26_4) v(xdut.trim26_3) v(xdut.trim26_2) v(xdut.trim26_1)

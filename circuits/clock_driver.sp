@@ -62,7 +62,7 @@ xts2 s3 s1 ckb ckd vdd vss clock_tgate
 + clkl clk_logic resetn iso en_analog enb_analog sel selb cal valid code5 code4 code3 code2 code1 code0 vdd vss
 
 * en buffers
-* en_analog drives the two ladder switches (1.2 pF) and the bias (0.2 pF).
+* en_analog drives the two ladder switches (about 4 pF of gate) and the bias (0.2 pF).
 xen1 en enb1 vdd vss clock_inv wn=1 wp=2
 xen2 enb1 en2 vdd vss clock_inv wn=3 wp=6
 xen3 en2 enb3 vdd vss clock_inv wn=8 wp=16

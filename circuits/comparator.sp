@@ -6,8 +6,4 @@ x_switch vin tap sel selb inp inn vdd vss input_switch
 x_preamp inp inn outp outn vbp vdd vss preamp
 x_latch outp outn clk trim4 trim3 trim2 trim1 trim0 cal iso dout vdd vss latch
 
-* estimated wiring between preamp and latch
-c_outp outp vss 1f
-c_outn outn vss 1f
-
 .ends comparator

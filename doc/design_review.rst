@@ -3,9 +3,13 @@ Design review of the plan
 
 The plan was reviewed before any design work, by reading the specification, the locked limits and the plan,
 and working concrete cases through it by hand. A second reading of the plan added one case on the
-power-down sequence. No limit was eased for any finding. The table keeps each finding with the test or
-run that covers it; an entry marked *to come* names a part that is not built yet and is listed in
-``signoff/pending``.
+power-down sequence (entry P1). The first cut was then built, measured and reviewed again, which gave
+findings 11 to 21 in the second table. No limit was eased for any finding. Each table keeps the finding
+with the test or run that covers it; an entry marked *to come* names a part that is not built yet and is
+listed in ``signoff/pending``.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +28,14 @@ run that covers it; an entry marked *to come* names a part that is not built yet
        diodes run at low overdrive.
      - ``make headroom`` (``tests/test_headroom.py``) at ss_cold, ss_hot and ff_hot; the rows
        offset_after_cal and ramp_codes at ss_cold, with slices on taps 1 and 63 in the offset bench.
+       The bleed sinks have since gone (finding 11); the headroom check now also holds the tail to
+       100 mV at ss_cold.
    * - 2
      - A search that keeps each bit on its own decision truncates, leaving up to a whole trim step
        (an offset of +0.9 step stays at +0.9 step).
      - high
-     - A half-unit cell in each trim bank, switched in only while cal is high, so the search rounds to
-       within half a step.
+     - A calibration cell in each trim bank, switched in only while cal is high, so the search rounds to
+       within half a step (one whole unit since finding 16).
      - offset_after_cal at every corner; logic bench cases at +0.9 and -0.9 step (*to come*).
    * - 3
      - With a preamp gain of 4 to 6 the trim step spans 1.6 to 2.4 mV, which alone breaks the offset
@@ -91,7 +97,7 @@ run that covers it; an entry marked *to come* names a part that is not built yet
      - KLU, saved nodes kept to what is measured, bench minutes set, one transient per offset run, and a
        CPU table kept with every change.
      - ``doc/cpu.rst``: seconds of CPU per clock cycle, each bench's time and CI's wall time.
-   * - 11
+   * - P1
      - With en low the header is off and the logic's flip-flops hold no state. A synchroniser inside the
        logic powers up at random, so when en rises the reset can be released before any flip-flop was
        reset, and the controller can start in its conversion state with random trims.
@@ -100,3 +106,89 @@ run that covers it; an entry marked *to come* names a part that is not built yet
        It releases the logic's reset and the output clamps on clock edges only after a detector sees
        vddl up, and that time counts in the wake-up.
      - The reset bench's row reset_after_rail (rail level when the reset is released); wake_time.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - The preamp's delay at 95 MHz grew from tap 1 to tap 63 by 125 ps at tt and 956 ps at ss_cold,
+       because each diode carried only the difference of the tail's and the bleed's currents.
+     - high
+     - Bleed sinks removed; res_high_po loads carry the branch, with the NMOS diodes beside them as a
+       clamp. The input switch's NMOS became an 8 um lvt device, which took 36 ps of spread out of the
+       switch.
+     - The preamp bench's project row preamp_delay_spread (at most 30 ps) at every corner; sine_tt;
+       convert and ramp_codes at every corner.
+   * - 12
+     - The latch stepped 8.6 mV a code, too coarse for a lower preamp gain.
+     - high
+     - Attempted three ways (doc/notes/trim.md); the step at vin is 1.15 to 3.7 mV over the corners.
+       Open: the window needs a step that moves by at most 1.83 over the corners, and the preamp's
+       gain spread alone takes 1.49 of it.
+     - The slice bench's step_mv (``signoff/comparator.toml``); offset_after_cal at every corner;
+       trim_step in ``signoff/pending``.
+   * - 13
+     - The offset and range budgets ignored the kit's mismatch coefficients.
+     - high
+     - Pair of 16 um2 a device (3.9 mV rms); range 15.5 s against 4 sigma in doc/notes/trim.md.
+     - offset_before_cal printed by the offset bench; slice_offset_before_cal on the drawn slice.
+   * - 14
+     - A resistor-set gain spreads over the corners.
+     - high
+     - The feasibility run's resistor loads were kept, with their spread measured: 2.48 to 3.70 over
+       levels and corners, a ratio of 1.49 (at most 1.7 allowed).
+     - The preamp bench's gains at every corner and its project row preamp_gain (at least 2.4).
+   * - 15
+     - Taps swung 2.9 mV rms at mid-scale, vin's feedthrough through every comparator.
+     - high
+     - String of 162 ohm (47 strips a segment), 1.62 mW, chosen in one table with the coupling per slice
+       (doc/notes/ladder.md).
+     - The sine bench's project row tap_swing (at most 1.5 mV rms at tt); the tap_lag bench at every
+       corner; active_power.
+   * - 16
+     - A half-unit calibration cell moved the threshold by a quarter step.
+     - medium
+     - One whole unit on dn switched by cal, a fixed unit on dn to centre t = 0, and always-out units on dp
+       to balance the load.
+     - The slice bench (calibration with the cell in); offset_after_cal; the logic bench's search cases
+       (*to come*).
+   * - 17
+     - Decisions flipped back and forth near threshold in the offset bench.
+     - high
+     - The cause is numerical: with ``xtrtol = 7`` ngspice's truncation control lets a latch's decision
+       within a few mV of threshold come out either way (doc/notes/integration.md). The offset bench
+       runs with the full control and finds each threshold by a search that re-checks it.
+     - offset_after_cal at every corner, which fails a slice whose decisions are not monotonic.
+   * - 18
+     - ``make test`` stopped with "No module named pytest" until requirements.txt was installed.
+     - medium
+     - The Makefile installs the Python requirements for ``make sim`` and ``make test``.
+     - .ci/run on a clean clone.
+   * - 19
+     - active_mw lacks the logic's switching power, since d_cosim draws nothing.
+     - medium
+     - Said beside the figure in the README; the transistor stand-in on vddl comes with the flow.
+     - active_power (*to come* with the stand-in).
+   * - 20
+     - CI's time left little margin (10.1 s a cycle, 64 minutes).
+     - medium
+     - The offset bench now finds each threshold by a bench-driven search (69 cycles against 116).
+       Looser tolerances were not taken, because they move the decisions near threshold.
+     - doc/cpu.rst; ci_time in ``signoff/pending``.
+   * - 21
+     - The first five codes after calibration were off by up to 5.3 LSB, because vbn was still settling.
+     - high
+     - vbn is gone with the bleed sinks. The bias bench loads vbp with the 63 real preamps and holds the
+       tail within 0.5% from 40 ns after en at every corner; its boost reaches vbp through a wider switch
+       and its release can no longer pulse at wake-up. The wake bench converts a fast tone.
+     - The bias bench's project rows bias_settle and bias_off at every corner; convert at every corner;
+       sine_tt.

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from . import offset as offset_bench
 from .measure import MeasureError
 
 # The code that a read just before rising edge j shows was sampled at edge j - LATENCY:
@@ -20,7 +21,6 @@ LATENCY = 4
 READ_BEFORE = 0.4e-9
 # The comparators sample the input about 0.15 to 0.25 ns before the clock edge (preamp and switch).
 APERTURE_DELAYS = np.arange(0, 601e-12, 10e-12)
-OFFSET_SLICES = (1, 9, 18, 27, 36, 45, 54, 63)
 SINE_SAMPLES, SINE_CYCLES = 128, 61
 
 
@@ -146,50 +146,6 @@ def ramp(folder):
     return figures
 
 
-def offset(folder):
-    """Input-referred offset of each slice before and after calibration, from its own ramp across its tap."""
-    vdd, vrefp, vrefn = conditions()
-    record = read_record(folder / "offset.txt")
-    en = column(record, "v(en)")
-    first_rise = measure.crossing(record["time"], en, vdd / 2)
-    power_down = measure.crossing(record["time"], en, vdd / 2, rising=False, after=first_rise)
-    second_rise = measure.crossing(record["time"], en, vdd / 2, after=power_down)
-    phases = {"after": (first_rise, power_down), "before": (second_rise, record["time"][-1])}
-    figures = {}
-    for phase, (start, stop) in phases.items():
-        edges = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, start)
-        edges = edges[edges < stop]
-        ramping = measure.sample(record["time"], [column(record, "v(window)")], edges)[0] > 0.5
-        edges = edges[ramping]
-        if edges.size < 8:
-            raise MeasureError(f"too few samples on the {phase} ramp")
-        worst = 0.0
-        for number in OFFSET_SLICES:
-            inputs = measure.sample(record["time"], [column(record, f"v(vin{number})") - column(record, f"v(xdut.tap{number})")], edges)[0]
-            # the SR stage holds the decision through the low phase
-            decisions = measure.sample(record["time"], [column(record, f"v(xdut.dout{number - 1})")], edges + 0.7 * np.diff(edges).mean())[0] > vdd / 2
-            millivolts = 1e3 * threshold(inputs, decisions)
-            figures[f"{phase}_tap{number}_mv"] = millivolts
-            worst = max(worst, abs(millivolts))
-        figures[f"{phase}_mv"] = worst
-    for number in OFFSET_SLICES:
-        trim = [measure.sample(record["time"], [column(record, f"v(xdut.trim{number - 1}_{bit})")], [power_down - 1e-9])[0][0] > vdd / 2
-                for bit in range(4, -1, -1)]
-        value = sum(int(bit) << (4 - place) for place, bit in enumerate(trim))
-        figures[f"trim_tap{number}"] = value - 32 if value >= 16 else value
-    return figures
-
-
-def threshold(inputs, decisions):
-    """Where the decisions turn from 0 to 1 for good on a rising input: midway between the last 0 and the next sample."""
-    if np.any(np.diff(inputs) <= 0):
-        raise MeasureError("the slice's input does not rise")
-    zeros = np.flatnonzero(~decisions)
-    if zeros.size == 0 or zeros[-1] == decisions.size - 1:
-        raise MeasureError("the ramp does not cross the slice's threshold")
-    return 0.5 * (inputs[zeros[-1]] + inputs[zeros[-1] + 1])
-
-
 def sine(folder):
     vdd, _, _ = conditions()
     record = read_record(folder / "sine.txt")
@@ -207,7 +163,7 @@ def sine(folder):
     return {"sndr_db": sndr, "enob_bits": (sndr - 1.76) / 6.02, "tap32_swing_mv": swing * 1e3}
 
 
-BENCHES = {"wake": wake, "ramp": ramp, "offset": offset, "sine": sine}
+BENCHES = {"wake": wake, "ramp": ramp, "offset": offset_bench.figures, "sine": sine}
 
 
 def main(argv):

@@ -60,30 +60,6 @@ def test_read_record_refuses_a_bad_file(case):
         post.read_record(CASES / case)
 
 
-def test_threshold_is_midway_on_a_rising_input():
-    inputs = np.arange(-3.0, 3.01, 0.5) * 1e-3
-    decisions = inputs > 1.2e-3
-    assert post.threshold(inputs, decisions) == pytest.approx(1.25e-3)
-    decisions = inputs > -2.2e-3
-    assert post.threshold(inputs, decisions) == pytest.approx(-2.25e-3)
-
-
-def test_threshold_takes_the_last_zero_after_a_stray_one():
-    inputs = np.arange(0.0, 10.0)
-    decisions = np.array([0, 1, 0, 0, 0, 0, 1, 1, 1, 1], dtype=bool)
-    assert post.threshold(inputs, decisions) == 5.5
-
-
-def test_threshold_refuses_an_inverted_or_uncrossed_slice():
-    inputs = np.arange(0.0, 5.0)
-    with pytest.raises(MeasureError):
-        post.threshold(inputs, np.array([1, 1, 1, 0, 0], dtype=bool))
-    with pytest.raises(MeasureError):
-        post.threshold(inputs, np.zeros(5, dtype=bool))
-    with pytest.raises(MeasureError):
-        post.threshold(inputs[::-1], np.array([0, 0, 1, 1, 1], dtype=bool))
-
-
 def test_code_stream_pairs_each_code_with_its_sampling_edge():
     codes = list(range(10, 30))
     columns, edges = converter_record(codes, start_edge=2, en_rise=1e-9)

@@ -1,0 +1,155 @@
+"""Figures of the offset bench: each slice's threshold after calibration and with every trim at zero."""
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+
+SLICES = (1, 9, 18, 27, 36, 45, 54, 63)
+SEARCH_DECISIONS, CHECK_DECISIONS = 12, 4
+DECISIONS = SEARCH_DECISIONS + CHECK_DECISIONS
+RESOLUTION = 0.1e-3
+SEARCH_REACH = 50e-3
+GAIN_SPAN = 20e-3
+# dout is read where the search reads it, on the falling edge
+DECISION_DELAY = 0.45
+# the preamp outputs are read just before the strobe, when they have settled longest
+OUTPUT_LEAD = 0.1e-9
+
+
+def figures(folder):
+    # post imports this module, so its reader is fetched at run time
+    from .post import conditions, read_record
+
+    vdd, _, _ = conditions()
+    record = read_record(folder / "offset.txt")
+    times = record["time"]
+    en = column(record, "v(en)")
+    first_rise = measure.crossing(times, en, vdd / 2)
+    power_down = measure.crossing(times, en, vdd / 2, rising=False, after=first_rise)
+    second_rise = measure.crossing(times, en, vdd / 2, after=power_down)
+    phases = {"after": (first_rise, power_down), "before": (second_rise, times[-1])}
+
+    found, gains = {}, {}
+    for phase, (start, stop) in phases.items():
+        edges, checks = decision_edges(record, vdd, start, stop, phase)
+        period = float(np.median(np.diff(edges)))
+        for number in SLICES:
+            inputs = sample(record, f"v(vin{number})", edges) - sample(record, f"v(xdut.tap{number})", edges)
+            decisions = sample(record, f"v(xdut.dout{number - 1})", edges + DECISION_DELAY * period) > vdd / 2
+            agree_with_search(sample(record, f"v(vin{number}_source)", edges), decisions, number, phase)
+            found[phase, number] = threshold(inputs, decisions, checks, f"slice {number} {phase} calibration")
+            outputs = (sample(record, f"v(xdut.xc{number}.outp)", edges - OUTPUT_LEAD)
+                       - sample(record, f"v(xdut.xc{number}.outn)", edges - OUTPUT_LEAD))
+            gains.setdefault(number, []).append((inputs[~checks], outputs[~checks]))
+
+    result = {}
+    for phase in phases:
+        for number in SLICES:
+            result[f"{phase}_tap{number}_mv"] = 1e3 * found[phase, number]
+        result[f"{phase}_mv"] = 1e3 * max(abs(found[phase, number]) for number in SLICES)
+
+    trims = {number: trim_at(record, number - 1, power_down - 1e-9, vdd) for number in SLICES}
+    result.update({f"trim_tap{number}": trims[number] for number in SLICES})
+    step = trim_step({number: (found["after", number], found["before", number], trims[number]) for number in SLICES})
+    if step is not None:
+        result["trim_step_mv"] = 1e3 * step
+    untrimmed = [abs(found["after", number] - found["before", number]) for number in SLICES if trims[number] == 0]
+    if untrimmed:
+        result["phase_gap_mv"] = 1e3 * max(untrimmed)
+
+    slice_gains = [preamp_gain(np.concatenate([pair[0] for pair in pairs]), np.concatenate([pair[1] for pair in pairs]))
+                   for pairs in gains.values()]
+    result["preamp_gain_min"] = min(slice_gains)
+    result["preamp_gain_max"] = max(slice_gains)
+    return result
+
+
+def column(record, name):
+    if name not in record:
+        raise MeasureError(f"the record has no column {name}")
+    return record[name]
+
+
+def sample(record, name, instants):
+    return measure.sample(record["time"], [column(record, name)], instants)[0]
+
+
+def decision_edges(record, vdd, start, stop, phase):
+    """Strobe edges of one search, and which of them are the checks at the end."""
+    clock = column(record, "v(xdut.clkl_1)")
+    times = record["time"]
+    above = clock > vdd / 2
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    edges = times[index] + (vdd / 2 - clock[index]) / (clock[index + 1] - clock[index]) * (times[index + 1] - times[index])
+    edges = edges[(edges > start) & (edges < stop)]
+    trial = sample(record, "v(trial)", edges) > 0.5
+    if np.count_nonzero(trial) != DECISIONS:
+        raise MeasureError(f"the search {phase} calibration made {np.count_nonzero(trial)} decisions, not {DECISIONS}")
+    edges = edges[trial]
+    checks = sample(record, "v(check)", edges) > 0.5
+    if not np.array_equal(checks, np.arange(DECISIONS) >= SEARCH_DECISIONS):
+        raise MeasureError(f"the search {phase} calibration does not end with its {CHECK_DECISIONS} checks")
+    return edges, checks
+
+
+def agree_with_search(levels, decisions, number, phase):
+    """The search stepped down after each 1 and up after each 0 that we read."""
+    moves = np.diff(levels[:SEARCH_DECISIONS])
+    expected = np.where(decisions[:SEARCH_DECISIONS - 1], -1, 1)
+    if np.any(np.sign(moves) != expected):
+        step = int(np.flatnonzero(np.sign(moves) != expected)[0])
+        raise MeasureError(f"slice {number} {phase} calibration: the search read decision {step} otherwise than the record")
+
+
+def threshold(inputs, decisions, checks, name):
+    """Midway between the highest input decided 0 and the lowest decided 1.
+
+    Every decision must agree with one threshold; a 1 at or below a 0 is a slice that is not
+    monotonic in its input, and the checks must land on the expected side.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    checks = np.asarray(checks, dtype=bool)
+    if not inputs.shape == decisions.shape == checks.shape or inputs.size == 0:
+        raise MeasureError(f"{name}: the decisions do not match the inputs")
+    searched = decisions[~checks]
+    if searched.all() or not searched.any():
+        raise MeasureError(f"{name}: the threshold lies beyond the search, {1e3 * SEARCH_REACH:g} mV either side of the tap")
+    if not checks.any() or decisions[checks].all() or not decisions[checks].any():
+        raise MeasureError(f"{name}: the checks do not straddle the threshold")
+    low, high = inputs[~decisions].max(), inputs[decisions].min()
+    if low >= high:
+        raise MeasureError(f"{name}: decisions not monotonic in the input, a 0 at {1e3 * low:+.3f} mV "
+                           f"and a 1 at {1e3 * high:+.3f} mV")
+    if high - low > RESOLUTION:
+        raise MeasureError(f"{name}: the threshold is only known within {1e3 * (high - low):.3f} mV")
+    return 0.5 * (low + high)
+
+
+def trim_at(record, index, instant, vdd):
+    bits = [sample(record, f"v(xdut.trim{index}_{bit})", [instant])[0] > vdd / 2 for bit in range(4, -1, -1)]
+    value = sum(int(bit) << (4 - place) for place, bit in enumerate(bits))
+    return value - 32 if value >= 16 else value
+
+
+def trim_step(slices):
+    """Threshold moved per trim unit, a least-squares fit over the slices with a trim other than zero.
+
+    slices maps each slice to (threshold after calibration, threshold with zero trim, trim).
+    None when every trim is zero.
+    """
+    trims = np.array([trim for _, _, trim in slices.values()], dtype=float)
+    moves = np.array([after - before for after, before, _ in slices.values()])
+    if not np.any(trims):
+        return None
+    return float(trims @ moves / (trims @ trims))
+
+
+def preamp_gain(inputs, outputs):
+    """Slope of the preamp's differential output against its input within GAIN_SPAN of zero."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    near = np.abs(inputs) <= GAIN_SPAN
+    if np.count_nonzero(near) < 4 or np.ptp(inputs[near]) < GAIN_SPAN / 2:
+        raise MeasureError("too few search levels near the tap to fit the preamp gain")
+    return float(np.polyfit(inputs[near], outputs[near], 1)[0])

@@ -1,0 +1,224 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shaflash import offset
+from shaflash.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+PERIOD = 5e-9
+CODE = 50e-6
+STEPS = (460, 250, 136, 74, 40, 22, 12, 7, 4, 2, 1, 1)
+MARGIN = 3
+TAPS = {number: 0.100 + number * 0.008 for number in offset.SLICES}
+# cycles of the two wakes: en rises, the search starts, en falls
+AFTER = (1, 15, 34)
+BEFORE = (38, 49, 68)
+
+
+@pytest.fixture(autouse=True)
+def conditions(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_VREFP", "0.612")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.100")
+
+
+def search(decide):
+    """Trial codes of the bench's search and its checks, for a slice that decides with decide(code)."""
+    code, low, high, trials, decisions = 0, -2048, 2047, [], []
+    for step in STEPS:
+        trials.append(code)
+        decisions.append(decide(code))
+        if decisions[-1]:
+            high = min(high, code)
+            code -= step
+        else:
+            low = max(low, code)
+            code += step
+    trials += [low - MARGIN, high + MARGIN, high + MARGIN, low - MARGIN]
+    return trials, decisions + [decide(code) for code in trials[-4:]]
+
+
+def phase_columns(times, phase, slices, gains):
+    """Columns of one wake: each slice's search about its own threshold, from its own decide function."""
+    _, first, _ = phase
+    changes = (first + np.arange(17)) * PERIOD + 0.35e-9
+    strobes = changes + 2.15e-9
+    columns = {}
+    for number, decide in slices.items():
+        trials, decisions = search(decide)
+        levels = np.array(trials + [0]) * CODE
+        decisions = np.array(decisions, dtype=float)
+        held = np.searchsorted(changes, times, side="right") - 1
+        inside = (held >= 0) & (held < 16)
+        level = np.where(held >= 0, levels[np.clip(held, 0, 16)], 0.0)
+        shown = np.searchsorted(strobes + 0.7e-9, times, side="right") - 1
+        dout = np.where((shown >= 0) & (shown < 16), decisions[np.clip(shown, 0, 15)], 0.0) * VDD
+        differential = gains[number] * np.clip(level, -0.05, 0.05)
+        columns[number] = (level, dout, differential, inside)
+    trial = np.where((np.searchsorted(changes, times, side="right") - 1 >= 0)
+                     & (np.searchsorted(changes, times, side="right") - 1 < 16), 1.0, 0.0)
+    check = np.where(np.isin(np.searchsorted(changes, times, side="right") - 1, [12, 13, 14, 15]), 1.0, 0.0)
+    return columns, trial, check
+
+
+def offset_record(after, before, trims=None, gains=None, step=50e-12):
+    """A record of the offset bench; after and before map each slice to its decide function."""
+    trims = trims or {number: 0 for number in offset.SLICES}
+    gains = gains or {number: 4.0 for number in offset.SLICES}
+    times = np.arange(0, (BEFORE[2] + 2) * PERIOD, step)
+    en = np.zeros_like(times)
+    for start, _, stop in (AFTER, BEFORE):
+        en[(times > start * PERIOD) & (times < stop * PERIOD)] = VDD
+    record = {"time": times, "v(en)": en,
+              "v(xdut.clkl_1)": np.where((times / PERIOD) % 1.0 >= 0.5, VDD, 0.0)}
+    phases = [phase_columns(times, AFTER, after, gains), phase_columns(times, BEFORE, before, gains)]
+    in_after = times < BEFORE[0] * PERIOD
+    record["v(trial)"] = np.where(in_after, phases[0][1], phases[1][1])
+    record["v(check)"] = np.where(in_after, phases[0][2], phases[1][2])
+    for number in offset.SLICES:
+        level = np.where(in_after, phases[0][0][number][0], phases[1][0][number][0])
+        record[f"v(vin{number}_source)"] = TAPS[number] + level
+        record[f"v(vin{number})"] = TAPS[number] + level
+        record[f"v(xdut.tap{number})"] = np.full_like(times, TAPS[number])
+        differential = np.where(in_after, phases[0][0][number][2], phases[1][0][number][2])
+        record[f"v(xdut.xc{number}.outp)"] = 0.28 + differential / 2
+        record[f"v(xdut.xc{number}.outn)"] = 0.28 - differential / 2
+        record[f"v(xdut.dout{number - 1})"] = np.where(in_after, phases[0][0][number][1], phases[1][0][number][1])
+        code = trims[number] & 31
+        for bit in range(5):
+            record[f"v(xdut.trim{number - 1}_{bit})"] = np.where(in_after, VDD * ((code >> bit) & 1), 0.0)
+    return record
+
+
+def write_record(folder, record):
+    names = list(record)
+    rows = np.column_stack([record[name] for name in names])
+    (folder / "offset.txt").write_text(" ".join(names) + "\n"
+                                      + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def at(threshold):
+    """A clean slice with its threshold in volts."""
+    return lambda code: code * CODE > threshold
+
+
+def uniform(threshold):
+    return {number: at(threshold) for number in offset.SLICES}
+
+
+def test_thresholds_and_worst_slices(tmp_path):
+    after = uniform(0.4e-3)
+    after[27] = at(-2.93e-3)
+    before = uniform(-1.1e-3)
+    before[63] = at(17.38e-3)
+    write_record(tmp_path, offset_record(after, before))
+    figures = offset.figures(tmp_path)
+    assert figures["after_tap27_mv"] == pytest.approx(-2.93, abs=0.05)
+    assert figures["after_tap1_mv"] == pytest.approx(0.4, abs=0.05)
+    assert figures["after_mv"] == pytest.approx(2.93, abs=0.05)
+    assert figures["before_tap63_mv"] == pytest.approx(17.38, abs=0.05)
+    assert figures["before_mv"] == pytest.approx(17.38, abs=0.05)
+    assert figures["phase_gap_mv"] == pytest.approx(16.98, abs=0.1)
+
+
+def test_worst_slice_in_the_other_order(tmp_path):
+    after = uniform(-0.4e-3)
+    after[1] = at(2.93e-3)
+    after[63] = at(-1.5e-3)
+    before = uniform(1.1e-3)
+    before[9] = at(-17.38e-3)
+    write_record(tmp_path, offset_record(after, before))
+    figures = offset.figures(tmp_path)
+    assert figures["after_mv"] == pytest.approx(2.93, abs=0.05)
+    assert figures["after_tap63_mv"] == pytest.approx(-1.5, abs=0.05)
+    assert figures["before_mv"] == pytest.approx(17.38, abs=0.05)
+    assert figures["before_tap9_mv"] == pytest.approx(-17.38, abs=0.05)
+
+
+def test_trim_step_and_preamp_gain(tmp_path):
+    trims = {number: 0 for number in offset.SLICES}
+    trims.update({9: 3, 45: -5})
+    gains = {number: 4.0 for number in offset.SLICES}
+    gains.update({18: 3.5, 54: 4.6})
+    before = uniform(0.2e-3)
+    before[9] = at(-4.0e-3)
+    before[45] = at(7.0e-3)
+    after = uniform(0.2e-3)
+    after[9] = at(-4.0e-3 + 3 * 1.5e-3)
+    after[45] = at(7.0e-3 - 5 * 1.5e-3)
+    write_record(tmp_path, offset_record(after, before, trims, gains))
+    figures = offset.figures(tmp_path)
+    assert figures["trim_tap9"] == 3
+    assert figures["trim_tap45"] == -5
+    assert figures["trim_step_mv"] == pytest.approx(1.5, abs=0.03)
+    assert figures["preamp_gain_min"] == pytest.approx(3.5, rel=0.01)
+    assert figures["preamp_gain_max"] == pytest.approx(4.6, rel=0.01)
+    assert figures["phase_gap_mv"] == pytest.approx(0.0, abs=0.06)
+
+
+def test_no_trim_step_while_every_trim_is_zero(tmp_path):
+    write_record(tmp_path, offset_record(uniform(0.1e-3), uniform(0.3e-3)))
+    assert "trim_step_mv" not in offset.figures(tmp_path)
+
+
+def test_a_slice_that_flips_back_is_refused(tmp_path):
+    after = uniform(0.4e-3)
+    # decides 1 on its tap although its threshold is 0.4 mV higher, as a slice with memory might
+    after[36] = lambda code: code * CODE > 0.4e-3 or code == 0
+    write_record(tmp_path, offset_record(after, uniform(0.0)))
+    with pytest.raises(MeasureError, match="slice 36 after calibration"):
+        offset.figures(tmp_path)
+
+
+def test_a_check_on_the_wrong_side_is_refused(tmp_path):
+    before = uniform(0.4e-3)
+    calls = {"count": 0}
+
+    def late(code):
+        calls["count"] += 1
+        # the search itself is clean, the check 0.15 mV below the threshold reads 1
+        return code * CODE > 0.4e-3 or (calls["count"] > 12 and code * CODE > 0.2e-3)
+
+    before[54] = late
+    write_record(tmp_path, offset_record(uniform(0.0), before))
+    with pytest.raises(MeasureError, match="slice 54 before calibration"):
+        offset.figures(tmp_path)
+
+
+def test_a_threshold_beyond_the_search_is_refused(tmp_path):
+    after = uniform(0.0)
+    after[18] = at(60e-3)
+    write_record(tmp_path, offset_record(after, uniform(0.0)))
+    with pytest.raises(MeasureError, match="beyond the search"):
+        offset.figures(tmp_path)
+
+
+def test_a_short_search_is_refused(tmp_path):
+    record = offset_record(uniform(0.0), uniform(0.0))
+    record["v(trial)"][record["time"] > (BEFORE[1] + 10) * PERIOD] = 0.0
+    write_record(tmp_path, record)
+    with pytest.raises(MeasureError, match="decisions"):
+        offset.figures(tmp_path)
+
+
+def test_a_missing_column_is_refused(tmp_path):
+    record = offset_record(uniform(0.0), uniform(0.0))
+    del record["v(xdut.xc45.outn)"]
+    write_record(tmp_path, record)
+    with pytest.raises(MeasureError, match="outn"):
+        offset.figures(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["garbled_record.txt", "short_row_record.txt", "unnamed_record.txt"])
+def test_a_bad_record_is_refused(tmp_path, case):
+    (tmp_path / "offset.txt").write_text((CASES / case).read_text())
+    with pytest.raises(MeasureError):
+        offset.figures(tmp_path)
+
+
+def test_a_missing_record_is_refused(tmp_path):
+    with pytest.raises(MeasureError):
+        offset.figures(tmp_path)

@@ -100,3 +100,29 @@ operating point. The kernel log puts it in a string lookup inside ngspice; one o
 development runs had stopped at the same address earlier. The same deck ran past that point when started
 again, so the fault does not follow the netlist. Nothing in the project works round it: a run that
 crashes gives no figure, and its row fails.
+
+## Decisions that flipped near threshold
+
+In the first cut's offset bench the decisions flipped back and forth over several mV while the input
+ramped, and at tt with mismatch off the phase after calibration and the phase with cal_en low read
+thresholds up to 1.4 mV apart. The same happened with the new preamp: three to seven 0-to-1 changes per
+slice on a ramp of 0.5 mV a cycle, and the two phases 2.7 mV apart on tap 9 (offset bench at tt,
+`--samples 0`). The cause is numerical. `set xtrtol=7` lets ngspice take steps seven times as coarse
+in its truncation control, and a latch that starts from a few mV of imbalance amplifies the integration
+error of its first few hundred ps into a decision. Copies of that run (build/work, not kept) gave:
+
+| ngspice setting | 0-to-1 changes per slice, after calibration | CPU |
+|---|---|---|
+| `xtrtol=7` | 3 to 7 (1 to 2 with cal_en low) | 1.0 |
+| `xtrtol=3.5` | 3 on every slice | 1.15 |
+| `xtrtol=2` | 1 to 2 | 1.3 |
+| `xtrtol=7` with a breakpoint every 30 ps over the first ns after each clock edge | exactly 1 | 1.5 |
+| no `xtrtol` (ngspice's trtol = 1 for XSPICE) | exactly 1 | 1.7 |
+
+With the full truncation control every slice changes its decision once, and the two phases agree within
+the ramp's resolution. The wrongly flipped decisions in the first runs also fell on the same clock cycle
+in every slice, which no circuit fault of one slice would do. The offset bench now unsets xtrtol, and its
+search re-checks each threshold 0.15 mV either side, so that a slice whose decisions do not repeat fails
+the row instead of giving a number. The conversion benches keep `xtrtol=7` for their CPU time (doc/cpu.rst),
+which leaves their calibration's last decisions open to the same error; the sine bench at tt was run both
+ways to size it (doc/cpu.rst).

@@ -4,21 +4,28 @@ These three blocks carry no signal path of their own but set the references, the
 
 ## Ladder
 
-The string is 64 equal res_high_po segments between vrefp and vrefn. Each segment is 18 strips of 5.73 x 0.8 um in parallel, 6.6 ohm at tt. At this length the heads (about 59 ohm per strip) carry half the resistance, so more, shorter strips are the only way to a low segment value. Each segment is one instance with `m = mult = 18`. The kit divides the mismatch of an instance by sqrt(mult), so the segment's single draw has the same spread as 18 separate strips. A deck with 18 separate instances per segment gave the same tap error (0.0096 against 0.011 LSB rms over 16 ladders) at three times the run time, so we kept the single instance.
-
-Two nfet_01v8_lvt switches (720 um at the top, 440 um at the bottom, gate en) open the string at power-down. The top switch passes 0.612 V with only about 1 V of gate drive at ss_cold, and a plain nfet_01v8 would need about 1800 um for the same 1%. No decoupling or wire capacitors are added on the taps. At 0.42 kohm the string already meets the lag target, the kit's own poly capacitance puts about 32 fF on each tap, and a tap capacitor would only slow the settling at wake-up.
+The string is described in ladder.md. The first cut's string (18 strips a segment, 420 ohm) appears in the
+first cut's table below.
 
 ## Bias
 
-iref flows into two nfet diode units, and an x4 mirror of eight units drives the pfet diode on vbp (80 uA at the density of the tail). Each diode and mirror unit has its own nfet switch in its source, so the pin is open at power-down and the ratio holds. vbn is a separate pair of nfet diode units fed with 20 uA from a pfet on vbp. The sizes are `.param` lines at the top of `circuits/bias.sp`:
+iref flows into two nfet diode units, and an x4 mirror of eight units drives the pfet diode on vbp (80 uA at the density of the tail). Each diode and mirror unit has its own nfet switch in its source, so the pin is open at power-down and the ratio holds. Since the preamp lost its bleed sinks, vbp is the only line the comparators use, and the vbn branch is gone. The sizes are `.param` lines at the top of `circuits/bias.sp`:
 
 | Parameter | Value | Sets |
 |---|---|---|
 | bias_wn | 1.0 um | iref diode (2 units) and mirror (8 units), L = 0.5 um |
-| bias_wbn | 2.0 um | vbn diode (2 units, L = 1 um like the bleed sinks); a bleed of width W carries about 20 uA x W / (2 bias_wbn) |
-| bias_wp | 66 um | vbp diode at 80 uA, tail width x 80 / tail current (56 um tail) |
+| bias_wp | 66 um | vbp diode at 80 uA; the 45 um preamp tail copies 54.5 uA |
 
-At wake-up a boost pulse (en and not en delayed by an RC, 23 ns at tt) switches onto vbp a second diode eight times the first together with a sink eight times the mirror, and four times the vbn branch onto vbn. Because the boost runs at the final current density, vbp slews from the rail and settles toward its final value with a ninth of the time constant, and nothing has to be undone when the boost ends. The release is ordered. The drain switches open first, while the two boost devices carry equal currents, and the boost gates are cut from vbp, iref and vbn four gate delays later. At power-down vbp is pulled to vdd, vbn to vss, and iref floats up to the compliance of its source.
+At wake-up a boost pulse (en and not en delayed by an RC, 12.5 ns at tt) switches onto vbp a second diode eight times the first together with a sink eight times the mirror. Because the boost runs at the final current density, vbp slews from the rail and settles toward its final value with a ninth of the time constant, and nothing has to be undone when the boost ends. The release is ordered. The drain switch opens first, while the two boost devices carry equal currents, and the boost gates are cut from vbp and iref four gate delays later. At power-down vbp is pulled to vdd and iref floats up to the compliance of its source.
+
+The bias bench (`benches/bias.sp`, rows bias_settle and bias_off) loads vbp with the 63 real preamps on their own taps and the 0.2 pF column wire, and reads the tail device current of preamps 1 and 63. Every figure below is from `signoff sim signoff/shaflash.toml bias --corner CORNER` of this revision.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Tail current, settled (uA) | 54.3 | 48.6 | 53.3 | 60.6 |
+| Largest error from 40 to 100 ns after en (%) | 0.03 | 0.04 | 0.25 | 0.11 |
+| Tail 10 ns after en falls (% of settled) | 0.00 | 0.00 | 0.00 | 0.00 |
+| Boost pulse (ns) | 12.5 | 14.9 | 16.8 | 13.5 |
 
 ## Clock driver
 
@@ -26,9 +33,10 @@ An input NAND passes clk only while the gate is busy (en = 1 or the gate latch h
 
 The logic header is a 240 um pfet_01v8_hvt. A ratioed inverter on vddl (a strong lvt pfet against a long nfet, gated by en) detects vddl above 78% of vdd at tt (66% at ss_cold, 90% at ff_hot). Two flip-flops on the gated clock then release resetn, and en = 0 clears them at once. iso is the complement of resetn, and the output clamps are NAND or NOR gates with buffers sized for the column wires.
 
-## Results
+## Results of the first cut
 
-Testbench loads: 63 tail devices (pfet_01v8, 8 um by 0.5 um, drains at 1.0 V) and 0.2 pF on vbp, 63 bleeds (nfet_01v8, 2 um by 0.5 um, drains at 0.8 V) and 0.2 pF on vbn, 0.515 pF on clkl, 20 fF on clk_logic and resetn, 0.36 pF on iso, 0.45 pF on sel and selb, 0.33 pF on cal, 50 fF on valid and code, 1.5 pF on en_analog, 1.8 kohm, 130 kohm and 100 pF on vddl. The 63 tails present about 1.44 pF (gate capacitance at tt), so the bias is also run with 4 pF more on vbp to cover a heavier tail. "+4 pF" marks those runs.
+The table below is the first cut's, from scratch testbenches with stand-in loads, before the preamp
+changed; the bias figures of this revision are in the table above. Testbench loads: 63 tail devices (pfet_01v8, 8 um by 0.5 um, drains at 1.0 V) and 0.2 pF on vbp, 63 bleeds (nfet_01v8, 2 um by 0.5 um, drains at 0.8 V) and 0.2 pF on vbn, 0.515 pF on clkl, 20 fF on clk_logic and resetn, 0.36 pF on iso, 0.45 pF on sel and selb, 0.33 pF on cal, 50 fF on valid and code, 1.5 pF on en_analog, 1.8 kohm, 130 kohm and 100 pF on vddl. The 63 tails present about 1.44 pF (gate capacitance at tt), so the bias is also run with 4 pF more on vbp to cover a heavier tail. "+4 pF" marks those runs.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Testbench |
 |---|---|---|---|---|---|
@@ -104,7 +112,7 @@ The wider iref switch then injected charge on iref as it opened, and at ff_hot t
 
 ### vbn boost release
 
-The vbn boost diode was switched at its drain. When its drain fell after the release, its gate charge moved 3 mV on vbn and the bleed current stepped by 1.8% (bias/ss_hot_c4.sp). Its gate is now switched from vbn in the same order as on vbp.
+The vbn boost diode was switched at its drain. When its drain fell after the release, its gate charge moved 3 mV on vbn and the bleed current stepped by 1.8% (bias/ss_hot_c4.sp). Its gate was then switched from vbn in the same order as on vbp. The vbn branch has since gone with the bleed sinks.
 
 ### Leakage of plain pfets
 
@@ -126,9 +134,19 @@ The first tree, with pfets twice the nfets, gave a 153 ps rise at tt. After scal
 
 The first detector (an lvt pfet sensing vddl against a weak constant sink) tripped at 52% of vdd at tt, and an inverter skewed the other way tripped at 39% (clock/pg_tt.sp). The trip point needs the pfet to be nearly off, so the pull-down must be the weak device. A 4 um lvt pfet against a 0.42 um by 4 um nfet trips at 78% at tt.
 
+### Boost behind a narrow switch
+
+With the 63 new tails on vbp (about 12 pF) the first bias bench at tt read the tail 7.7% off 40 ns after en, and 1.4% off once the boost's release was fixed. The boost reached vbp through a 2 um drain switch of about 1.5 kohm, which with 12 pF is an 18 ns time constant, and its diode's gate followed vbp through a 1 um gate onto about 2 pF. The drain switch is now 16 um (dummy 8 um) and the gate's transmission gate 4 um, and with the boost shortened to 12.5 ns the tail is within 0.03% from 40 ns on at tt.
+
+### done pulsed at wake-up
+
+At ss_cold the same bench read 5.6% off at 40 ns, because iref fell to 0.45 V just after en rose and vbp did not move until 28 ns. done was the NAND of en and the delayed boost, so for the gate delays between en and boost it went high, cut the boost mirror's gates from iref and grounded them, and reconnecting them shared their charge with iref. done now takes the RC-delayed en in place of en, so it can only rise after the boost has ended, and the tail is within 0.04% from 40 ns on at ss_cold.
+
 ## Sizes after integration
 
 The bias figures above were taken with an 8 um tail and 2 um bleeds (L = 0.5 um) as loads, and with
 bias_wp = 9.85 um and bias_wbn = 0.75 um. The preamp's tail is 56 um and its bleeds 5.9 um by 1 um, so
 the bias now uses bias_wp = 66 um and a vbn diode of 2 units of 2 um at L = 1 um (doc/notes/integration.md).
 The 63 tails put about 15 pF on vbp, and the start-up figures have not been run again with that load.
+Since then the preamp has a 45 um tail and no bleed sinks, and the bias bench above runs with the 63 real
+preamps as its load.
