@@ -2,8 +2,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# A whole-converter run holds about 3.3 GB, so six at once fit in 24 GB.
+# A whole-converter run holds about 3.3 GB, so six at once fit in 24 GB. The slice's
+# configuration runs beside it on the two cores left.
 SIGNOFF_JOBS ?= 6
+SLICE_JOBS ?= 2
+# ngspice 45 reads uninitialised memory in its digital code models and, with address
+# randomisation, stops with a segmentation fault in about one start-up in three of a deck
+# with d_cosim; without it the same decks start every time (doc/cpu.rst).
+NGSPICE_ENV ?= setarch $(shell uname -m) -R
 
 .PHONY: all logic generated sim test unit headroom signoff crossed clean
 
@@ -29,7 +35,7 @@ generated: logic-glue-check
 
 # The main job: the converter at tt wakes, calibrates and converts the tone.
 sim: all $(PYTHON_DEPS)
-	$(SIGNOFF) sim signoff/shaflash.toml sine --corner tt
+	$(NGSPICE_ENV) $(SIGNOFF) sim signoff/shaflash.toml sine --corner tt
 	$(PYTHON) -m shaflash.plot sine build/signoff/shaflash.sim.sine/spec/sine/tt build/sine.png
 
 unit: $(PYTHON_DEPS)
@@ -40,13 +46,25 @@ headroom: $(PYTHON_DEPS)
 
 test: all logic-lint unit signoff
 
+# Both configurations run at once; each log is printed when its run ends.
 signoff: all layout $(PYTHON_DEPS)
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+	@mkdir -p build/logs; failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); jobs=$(SLICE_JOBS); \
+	  [ $$name = shaflash ] && jobs=$(SIGNOFF_JOBS); \
+	  $(NGSPICE_ENV) $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1 & \
+	  eval "pid_$$name=$$!"; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); eval "wait \$$pid_$$name" || failed=1; \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	done; \
+	exit $$failed
 
 # Block benches at the crossed corners of benches/crossed.toml, outside CI.
 crossed: all $(PYTHON_DEPS)
-	$(SIGNOFF) sim benches/crossed.toml preamp bias reset -j 3 --out build/crossed
+	$(NGSPICE_ENV) $(SIGNOFF) sim benches/crossed.toml preamp bias reset tap_lag -j 3 --out build/crossed
 
 clean:
 	rm -rf build

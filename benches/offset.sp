@@ -11,9 +11,10 @@ shaflash offset: eight slices on their own inputs, each threshold found by a sea
 .param tstop={ten2+30*tclk}
 .csparam tstop={tstop}
 .csparam tclk={tclk}
-.csparam vrefn={vrefn}
+* vrefn and vdd are nodes as well, so the control block takes their values under other names
+.csparam tap_zero={vrefn}
 .csparam lsb={lsb}
-.csparam vdd={vdd}
+.csparam half_vdd={vdd/2}
 
 ven en_source 0 pwl(0 0 {ten1} 0 {ten1+100p} {vdd} {toff} {vdd} {toff+100p} 0 {ten2} 0 {ten2+100p} {vdd})
 vcal_en cal_en_source 0 pwl(0 {vdd} {toff+tclk} {vdd} {toff+tclk+100p} 0)
@@ -68,15 +69,16 @@ save v(en) v(xdut.sel) v(xdut.clkl_1) v(trial) v(check) v(vin1_source) v(vin1) v
 unset xtrtol
 
 set stop_at = 6n
-stop when time > $stop_at
+stop when time gt $stop_at
 tran 100p $&tstop
 
 * Search, one decision a cycle, MSB first in overlapping steps of 50 uV codes, so that a
 * decision taken before the input had quite settled is corrected later. The transient stops
 * 1 ns after each falling edge of the clock, when sel has moved and dout still holds the
 * last decision, and the inputs then have 2 ns to settle before the next strobe. The codes
-* of the highest 0 and the lowest 1 are tried twice more, 3 codes further out, to check
-* that the decisions near threshold repeat. Waiting one more cycle after sel falls gives
+* of the highest 0 and the lowest 1 are tried twice more, 7 codes (0.35 mV) further out,
+* beyond the 0.3 mV that the last decision may move a threshold, to check that the
+* decisions near threshold repeat. Waiting one more cycle after sel falls gives
 * the first trial a whole cycle on vin. en low clears the search.
 * ngspice 45 stops with a segmentation fault if a vector is made before the first analysis
 * of a deck that holds a d_cosim instance, so the search's state is made here.
@@ -106,14 +108,14 @@ let sel_was_low = 0
 let cycle = 1
 let stop_at = cycle * tclk + 1n
 
-while stop_at < tstop - tclk
+while stop_at lt tstop - tclk
   delete all
   let en_now = v(en)
   let n = length(en_now)
   let sel_now = v(xdut.sel)
-  let en_high = en_now[n-1] > vdd / 2
-  let sel_low = sel_now[n-1] < vdd / 2
-  if en_high = 0
+  let en_high = en_now[n-1] gt half_vdd
+  let sel_low = sel_now[n-1] lt half_vdd
+  if en_high eq 0
     let code = vector(8) * 0
     let low = vector(8) * 0
     let high = vector(8) * 0
@@ -125,7 +127,7 @@ while stop_at < tstop - tclk
     let check_on = 0
     let sel_was_low = 0
   else
-    if started = 0
+    if started eq 0
       if sel_was_low
         let started = 1
         let trial_on = 1
@@ -135,36 +137,36 @@ while stop_at < tstop - tclk
         let k = 0
         foreach index 0 8 17 26 35 44 53 62
           let dout = v(xdut.dout$index)
-          let decided = dout[n-1] > vdd / 2
+          let decided = dout[n-1] gt half_vdd
           let now = code[k]
-          if step < 12
+          if step lt 12
             if decided
-              if found_high[k] = 0 or now < high[k]
+              if found_high[k] eq 0 or now lt high[k]
                 let high[k] = now
               end
               let found_high[k] = 1
               let code[k] = now - steps[step]
             else
-              if found_low[k] = 0 or now > low[k]
+              if found_low[k] eq 0 or now gt low[k]
                 let low[k] = now
               end
               let found_low[k] = 1
               let code[k] = now + steps[step]
             end
           end
-          if step = 11 or step = 14
-            let code[k] = low[k] - 3
+          if step eq 11 or step eq 14
+            let code[k] = low[k] - 7
           end
-          if step = 12 or step = 13
-            let code[k] = high[k] + 3
+          if step eq 12 or step eq 13
+            let code[k] = high[k] + 7
           end
-          if step = 15
+          if step eq 15
             let code[k] = 0
           end
           let k = k + 1
         end
-        let check_on = step >= 11 and step < 15
-        if step = 15
+        let check_on = step ge 11 and step lt 15
+        if step eq 15
           let trial_on = 0
         end
         let step = step + 1
@@ -174,7 +176,7 @@ while stop_at < tstop - tclk
   end
   let k = 0
   foreach number 1 9 18 27 36 45 54 63
-    let level = vrefn + $number * lsb + code[k] * 50u
+    let level = tap_zero + $number * lsb + code[k] * 50u
     alter vvin$number dc = $&level
     let k = k + 1
   end
@@ -182,7 +184,7 @@ while stop_at < tstop - tclk
   alter vcheck dc = $&check_on
   let cycle = cycle + 1
   let stop_at = cycle * tclk + 1n
-  stop when time > $&stop_at
+  stop when time gt $&stop_at
   resume
 end
 delete all

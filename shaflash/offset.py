@@ -9,6 +9,9 @@ SLICES = (1, 9, 18, 27, 36, 45, 54, 63)
 SEARCH_DECISIONS, CHECK_DECISIONS = 12, 4
 DECISIONS = SEARCH_DECISIONS + CHECK_DECISIONS
 RESOLUTION = 0.1e-3
+# The last decision may move a slice's threshold by up to 0.3 mV, so a 0 above a 1 by less
+# than that is memory within the budget; the checks sit 0.35 mV outside the bracket.
+MEMORY = 0.3e-3
 SEARCH_REACH = 50e-3
 GAIN_SPAN = 20e-3
 # dout is read where the search reads it, on the falling edge
@@ -105,8 +108,8 @@ def agree_with_search(levels, decisions, number, phase):
 def threshold(inputs, decisions, checks, name):
     """Midway between the highest input decided 0 and the lowest decided 1.
 
-    Every decision must agree with one threshold; a 1 at or below a 0 is a slice that is not
-    monotonic in its input, and the checks must land on the expected side.
+    Every decision must agree with one threshold to within MEMORY; a 1 further below a 0 is a
+    slice that is not monotonic in its input, and the checks must land on the expected side.
     """
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
@@ -119,7 +122,7 @@ def threshold(inputs, decisions, checks, name):
     if not checks.any() or decisions[checks].all() or not decisions[checks].any():
         raise MeasureError(f"{name}: the checks do not straddle the threshold")
     low, high = inputs[~decisions].max(), inputs[decisions].min()
-    if low >= high:
+    if low - high > MEMORY:
         raise MeasureError(f"{name}: decisions not monotonic in the input, a 0 at {1e3 * low:+.3f} mV "
                            f"and a 1 at {1e3 * high:+.3f} mV")
     if high - low > RESOLUTION:

@@ -11,7 +11,7 @@ VDD = 1.8
 PERIOD = 5e-9
 CODE = 50e-6
 STEPS = (460, 250, 136, 74, 40, 22, 12, 7, 4, 2, 1, 1)
-MARGIN = 3
+MARGIN = 7
 TAPS = {number: 0.100 + number * 0.008 for number in offset.SLICES}
 # cycles of the two wakes: en rises, the search starts, en falls
 AFTER = (1, 15, 34)
@@ -173,14 +173,31 @@ def test_a_slice_that_flips_back_is_refused(tmp_path):
         offset.figures(tmp_path)
 
 
+def test_memory_within_the_budget_gives_the_middle(tmp_path):
+    after = uniform(0.4e-3)
+    # a 0.2 mV band in which slice 18 decides 1 only after a 1, as a latch with memory might
+    state = {"last": False}
+
+    def remembering(code):
+        level = code * CODE
+        decided = level > 0.5e-3 or (state["last"] and level > 0.3e-3)
+        state["last"] = decided
+        return decided
+
+    after[18] = remembering
+    write_record(tmp_path, offset_record(after, uniform(0.0)))
+    figures = offset.figures(tmp_path)
+    assert 0.25 <= figures["after_tap18_mv"] <= 0.55
+
+
 def test_a_check_on_the_wrong_side_is_refused(tmp_path):
     before = uniform(0.4e-3)
     calls = {"count": 0}
 
     def late(code):
         calls["count"] += 1
-        # the search itself is clean, the check 0.15 mV below the threshold reads 1
-        return code * CODE > 0.4e-3 or (calls["count"] > 12 and code * CODE > 0.2e-3)
+        # the search itself is clean, the check 0.35 mV below the threshold reads 1
+        return code * CODE > 0.4e-3 or (calls["count"] > 12 and code * CODE > 0.0)
 
     before[54] = late
     write_record(tmp_path, offset_record(uniform(0.0), before))
