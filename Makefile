@@ -6,9 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # configuration runs beside it on the two cores left.
 SIGNOFF_JOBS ?= 6
 SLICE_JOBS ?= 2
-# ngspice 45 reads uninitialised memory in its digital code models and, with address
-# randomisation, stops with a segmentation fault in about one start-up in three of a deck
-# with d_cosim; without it the same decks start every time (doc/cpu.rst).
+# ngspice 45 read uninitialised memory when it registered the logic's d_cosim instance and,
+# with address randomisation, crashed in about one start-up in three. The glue's place 2
+# removes those reads; running without randomisation stays as a guard against others of the
+# kind (doc/notes/integration.md).
 NGSPICE_ENV ?= setarch $(shell uname -m) -R
 
 .PHONY: all logic generated sim test unit headroom signoff crossed clean
@@ -64,7 +65,7 @@ signoff: all layout $(PYTHON_DEPS)
 
 # Block benches at the crossed corners of benches/crossed.toml, outside CI.
 crossed: all $(PYTHON_DEPS)
-	$(NGSPICE_ENV) $(SIGNOFF) sim benches/crossed.toml preamp bias reset tap_lag -j 3 --out build/crossed
+	$(NGSPICE_ENV) $(SIGNOFF) sim benches/crossed.toml preamp bias reset tap_lag -j 2 --out build/crossed
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ tied to their own taps. Between echo windows the converter is powered down and k
          |                      |                 |     |     |  header, reset  +--clk_logic--> logic
  vrefn --+                      v                 v     v     |  synchroniser, clamps
  vin (50 ohm) -->[input_switch k]-->[preamp k]-->[latch k, trim k]--dout k-->[logic: cal_controller,
-                     ^ sel, selb          ^ vbp, vbn    ^ trim k, cal, iso       thermo_decoder]
+                     ^ sel, selb          ^ vbp         ^ trim k, cal, iso       thermo_decoder]
                      |                    |                                        |
                clock_driver     iref-->[bias]                            code[5:0], valid
 ```
@@ -24,29 +24,41 @@ d_cosim. Python in `shaflash/` measures the benches' records.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), at the typical corner
-(tt, 1.80 V, 27 C) unless the row says otherwise. The run that made each figure is named beside it;
-`signoff sim signoff/shaflash.toml BENCH --corner tt` repeats it.
+The converter's figures come from the schematic, with the logic in d_cosim; the comparator slice is also
+drawn, and its own row comes from the extracted slice. Every figure names its run: "CI" is `bash .ci/run`
+on a clean clone of this revision, and `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats
+one bench at one corner.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| wake_time, power-down release to first calibrated code | at most 150 ns | 87.1 ns at tt; 87.3 ss_cold, 87.3 ss_hot, 87.0 ff_hot | wake | met |
-| convert, codes more than 1 LSB off after wake-up | 0 | 0 at tt, ss_hot and ff_hot; 12 of 32 at ss_cold | wake | open at ss_cold |
-| active_power, supply and reference pins at tt | at most 16 mW | 13.3 mW (the logic's own power is not at the pins in simulation) | wake at tt | met |
-| pd_current, power-down at ff_hot | at most 20 uA | 9.4 uA | wake at ff_hot | met |
-| ramp_codes, missing codes at 200 MS/s | 0 | 0 at tt, ss_cold and ss_hot; 2 at ff_hot | ramp | open at ff_hot |
-| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 0 | ramp at tt | met |
-| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 5.0 mV at tt, 1.3 mV at ss_hot; no value in 5 of 8 samples at ff_hot and 3 of 8 at ss_cold | offset | open |
-| offset_before_cal (printed) | none | 13.6 mV at tt, 13.2 mV at ss_hot | offset | printed |
-| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples | at least 33 dB | 24.9 dB | sine at tt | open |
-| reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset | met |
+| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI | met |
+| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI | met |
+| ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 41); 0 at ss_cold, ss_hot and ff_hot | ramp, CI | open at tt |
+| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 1 | ramp, CI | printed |
+| wake_time, power-down release to first calibrated code | at most 150 ns | 87.1 ns at tt, 87.3 at ss_cold, 87.3 at ss_hot, WAKE_FF | wake, CI | met |
+| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at tt, ss_cold and ss_hot, CONVERT_FF | wake, CI | met |
+| active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, CI | met at the pins; the total with the logic is over, see below |
+| pd_current, power-down, ff_hot | at most 20 uA | PD_FF | wake, CI | met |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | OFFSET_AFTER | offset, CI | OFFSET_STATE |
+| offset_before_cal (printed) | none | OFFSET_BEFORE | offset, CI | printed |
+| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.92 mV in 15 of 16 runs; one run gives no value | slice, CI | open |
+| preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI | met |
+| preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI | met |
+| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.25 at ss_hot, 0.11 at ff_hot | bias, CI | met |
+| bias_off (project row), tail 10 ns after en falls | at most 1% | under 0.01% at every corner | bias, CI | met |
+| reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset, CI | met |
 | inl_p99, sndr, sndr_35, model_match | | not built | model | open |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
 
-The SNDR of the first cut is held down by second harmonic at -34 dB, because the preamp's bandwidth
-falls from 0.8 to 0.5 GHz as its common level rises, so the comparators at the top of the range see the
-tone later than those at the bottom. The taps also swing by 2.9 mV rms at mid-scale, coupled from vin
-through the input pairs. doc/notes/integration.md has the analysis.
+The slice is drawn by `layout/comparator.tcl` (51.4 x 144.3 um) and passes DRC in both decks and LVS
+(CI). The preamp now has resistor loads, so its gain and delay hardly follow the input level; the first
+cut's 24.9 dB came from a delay that grew by 125 ps from tap 1 to tap 63 and from taps that swung
+2.9 mV rms. doc/notes/ has the design notes and every failure met on the way.
+
+Active power is 15.1 mW at the pins at tt without the logic, whose switching the simulation cannot draw.
+With the plan's 1.8 mW for the logic the total would be about 16.9 mW, over the 16 mW limit, so the
+analog power must come down before the flow's power report sizes the logic's stand-in load; it is listed
+in `signoff/pending`.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.
@@ -70,7 +82,7 @@ When en rises, the ladder, the bias and the logic's supply header turn on at onc
 logic rail and a two-stage synchroniser on the always-on supply release the logic's reset and its output
 clamps on a clock edge once the rail is up, about 3.4 cycles after en at tt. The logic then holds the
 comparators on their taps for six falling edges while the bias settles, runs the five-step search on all
-63 trims with the half-unit cell in, and switches the inputs back to vin. The first calibrated code
+63 trims with the calibration cell in (one trim unit, half a step), and switches the inputs back to vin. The first calibrated code
 leaves the two-stage ones-counter four edges later.
 
 ## Tools
@@ -81,23 +93,28 @@ The project needs these tools on the PATH:
 |---|---|
 | ngspice 45 (with KLU and d_cosim) | every simulation |
 | Verilator | the logic's library, through `ngspice vlnggen` |
+| Magic | the comparator slice's layout, drawn by `layout/comparator.tcl` |
+| setarch (util-linux) | runs ngspice without address randomisation (doc/notes/integration.md) |
 | Yosys | synthesis checks of the logic |
 | `signoff` | the project's sign-off: it runs the benches at every corner and judges each row |
 | Python 3.11 with the packages in `requirements.txt` | measurement, tests and plots |
 
-`signoff run signoff/shaflash.toml` ends with one verdict line. Only SIGNOFF PASS is signed off.
+`signoff run signoff/NAME.toml` ends with one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is on the pending list, which is the state of this design today.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the converter at tt wakes, calibrates and converts a -1 dBFS tone near 95 MHz, prints its SNDR and writes `build/sine.png` |
-| `make test` | builds the logic, checks the generated netlists, runs the unit tests and the preamplifier headroom check, then `signoff run` on each configuration in `signoff/` |
+| `make sim` | the main job: the converter at tt wakes, calibrates and converts a -1 dBFS tone near 95 MHz, prints its SNDR and writes `build/sine.png` (about 45 minutes of one core) |
+| `make test` | installs the Python packages, builds the logic and the slice's layout, checks the generated netlists, runs the unit tests and the preamplifier headroom check, then `signoff run` on both configurations in `signoff/` at once (see doc/cpu.rst for its time on 8 cores) |
 | `make headroom` | the headroom table alone |
+| `make layout` | draws the comparator slice into `build/layout/comparator.gds` |
+| `make crossed` | the block benches at the crossed corners of `benches/crossed.toml`, outside CI |
 | `signoff sim signoff/shaflash.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
-CI (`.ci/run`) installs what it uses and calls `make test`.
+Both `make sim` and `make test` install the Python packages of `requirements.txt` themselves. CI
+(`.ci/run`) installs what else it uses and calls `make test`.
 
 ## Layout of the repository
 
@@ -105,8 +122,9 @@ CI (`.ci/run`) installs what it uses and calls `make test`.
 |---|---|
 | circuits/ | the blocks; `shaflash.sp` (top) is written by `tools/gen_top.py` and `logic.sp` (the d_cosim glue) by `tools/gen_logic_glue.py` |
 | rtl/ | cal_controller, thermo_decoder, their top and the one-vector wrapper for d_cosim |
-| benches/ | ngspice decks: wake, ramp, offset, sine, reset and the preamplifier headroom sweep |
+| benches/ | ngspice decks: wake, ramp, offset, sine, reset, preamp, bias, tap_lag and the preamplifier headroom sweep; the crossed-corner configuration |
+| layout/ | the slice's Magic script and its make fragment |
 | shaflash/ | measurement code, the benches' post-processing, the headroom check and plots |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations (the converter's, of kind models, and the drawn slice's, of kind analog), the locked limits and the pending list |
 | doc/ | design review, design notes and failures, CPU table |
-| tests/ | unit tests; inputs written here are in tests/cases/ |
+| tests/ | unit tests; inputs written here are in tests/cases/, planted faults in tests/faults/ |

@@ -95,11 +95,22 @@ the taps (a smaller input pair, or a lower string impedance).
 
 ## ngspice crash at start-up
 
-One ramp run at ss_cold stopped with a segmentation fault (exit -11) after "Using KLU" and before the
-operating point. The kernel log puts it in a string lookup inside ngspice; one of the slice's
-development runs had stopped at the same address earlier. The same deck ran past that point when started
-again, so the fault does not follow the netlist. Nothing in the project works round it: a run that
-crashes gives no figure, and its row fails.
+Whole-converter and offset runs sometimes stopped with a segmentation fault (exit -11) right after "Using
+KLU", before the operating point: one ramp at ss_cold in the first cut, and one wake at ss_hot in this
+revision's development runs. The same deck cut to a 1 ns transient crashed in one start-up of three, and
+in none of six with address randomisation off (`setarch -R`), so the fault follows the memory layout and
+not the netlist. Valgrind on the offset deck cut to 2 ns reports 647 reads of uninitialised memory from
+two places in ngspice's digital code models, all from a block that ngspice reallocates when the d_cosim
+instance declares itself irreversible. That declaration takes a place number (the model's `irreversible`
+parameter, 1 by default). With place 2 valgrind reports no error at all, the same 1 ns deck started seven times out of seven with
+address randomisation on, and the instance is still called only on accepted time points, which is what a
+Verilated model needs; with `irreversible=0` it reports none
+either, but the logic would then run ahead on time steps that ngspice later rejects. The logic's glue now
+gives `irreversible=2`, and the Makefile runs sign-off with address randomisation off as well.
+
+A second crash is deterministic: a control block that makes a vector with `let` before the first analysis
+of a deck holding d_cosim stops at once. The offset bench makes its search state after the transient has
+started.
 
 ## Decisions that flipped near threshold
 
