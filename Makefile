@@ -6,11 +6,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # configuration runs beside it on the two cores left.
 SIGNOFF_JOBS ?= 6
 SLICE_JOBS ?= 2
-# ngspice 45 read uninitialised memory when it registered the logic's d_cosim instance and,
-# with address randomisation, crashed in about one start-up in three. The glue's place 2
-# removes those reads; running without randomisation stays as a guard against others of the
-# kind (doc/notes/integration.md).
-NGSPICE_ENV ?= setarch $(shell uname -m) -R
 
 .PHONY: all logic generated sim test unit headroom signoff crossed clean
 
@@ -36,7 +31,7 @@ generated: logic-glue-check
 
 # The main job: the converter at tt wakes, calibrates and converts the tone.
 sim: all $(PYTHON_DEPS)
-	$(NGSPICE_ENV) $(SIGNOFF) sim signoff/shaflash.toml sine --corner tt
+	$(SIGNOFF) sim signoff/shaflash.toml sine --corner tt
 	$(PYTHON) -m shaflash.plot sine build/signoff/shaflash.sim.sine/spec/sine/tt build/sine.png
 
 unit: $(PYTHON_DEPS)
@@ -54,7 +49,7 @@ signoff: all layout $(PYTHON_DEPS)
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); jobs=$(SLICE_JOBS); \
 	  [ $$name = shaflash ] && jobs=$(SIGNOFF_JOBS); \
-	  $(NGSPICE_ENV) $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1 & \
+	  $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1 & \
 	  eval "pid_$$name=$$!"; \
 	done; \
 	for config in $(CONFIGS); do \
@@ -65,7 +60,7 @@ signoff: all layout $(PYTHON_DEPS)
 
 # Block benches at the crossed corners of benches/crossed.toml, outside CI.
 crossed: all $(PYTHON_DEPS)
-	$(NGSPICE_ENV) $(SIGNOFF) sim benches/crossed.toml preamp bias reset tap_lag -j 2 --out build/crossed
+	$(SIGNOFF) sim benches/crossed.toml preamp bias reset tap_lag -j 2 --out build/crossed
 
 clean:
 	rm -rf build

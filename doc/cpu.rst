@@ -47,29 +47,29 @@ Benches
    * - sine
      - 155
      - tt
-     - about 43 min
-     - sine at tt (loaded machine)
+     - 43 to 48 min
+     - sine at tt (loaded machine); 48 min of wall time in CI
    * - ramp
      - 161
      - 4 corners and 250 MS/s at tt
-     - see CI below
-     -
+     - 43 to 50 min
+     - CI (wall time of each run, six at once)
    * - wake
      - 58
      - 4 corners, and once more at ff_hot for the planted fault
-     - about 18 to 20 min
-     - wake at ss_cold and ff_hot (loaded machine)
+     - 16 to 18 min
+     - CI (wall time of each run)
    * - offset (eight slices, bench-driven search)
      - 69
      - 8 samples at 4 corners
-     - 5.7 to 6.4 min
-     - offset at tt, ``--samples 0``: 342 s of CPU (385 s on a loaded machine); the first cut's ramp
+     - 5.4 to 7.7 min
+     - CI (wall time of each run); offset at tt, ``--samples 0``: 342 s of CPU. The first cut's ramp
        took 116 cycles
    * - slice (one drawn slice, its own search and a bisection)
      - 51 short transients
      - 8 samples at 2 levels at tt
-     - 64 to 105 s
-     - slice at four corners, ``--samples 8`` (signoff/comparator.toml)
+     - 0.6 to 1.8 min
+     - CI (signoff/comparator.toml, two at once)
    * - tap_lag (.ac of the string and 63 slices)
      -
      - 4 corners
@@ -99,14 +99,23 @@ Benches
 ngspice crashes
 ---------------
 
-A crash at start-up fails its run and its rows. In this revision's development runs one whole-converter
-start-up of about fifteen crashed (wake at ss_hot), and a 1 ns cut of that deck crashed in one start-up
-of three with address randomisation and in none of six without. The logic's glue now registers its
-d_cosim instance in place 2, which removes the uninitialised reads that valgrind found (seven start-ups
-of the same cut deck out of seven with randomisation on), and sign-off runs ngspice without address
-randomisation as well (doc/notes/integration.md).
+A crash at start-up fails its run and its rows. In this revision three wake start-ups of about fifteen
+crashed (development runs at ss_hot and tt, and the planted fault's run at ff_hot in CI), and none of about
+forty ramp, sine and offset start-ups. The cause is not found (doc/notes/integration.md).
 
 CI
 --
 
-The CI run's figures are filled in below from its log.
+``bash .ci/run`` on a clean clone, with an empty HOME, took 99 minutes of wall time and 594 CPU-minutes,
+of which the converter's sign-off took 5,845 s with six jobs and the slice's configuration ran beside it
+with two (13 minutes). The machine also carried about 40 CPU-minutes of the crossed-corner runs and a
+valgrind run during that time. The 45-minute budget is not met, and ci_time stays in
+``signoff/pending``. The hard limit is 120 minutes, so the margin is thin: the six ramp and sine runs
+take the first 50 minutes together, and the 32 offset runs, the four wake runs and the planted fault's
+wake run fill the rest.
+
+One run crashed in that CI run: the planted fault's wake run at ff_hot stopped at start-up, so the fault
+was not caught there. Rerun on its own on the next revision (``signoff run signoff/shaflash.toml --only
+faults`` on a clean clone), the fault's run started and read pd_ua = 78.9 uA at ff_hot against 10.4 uA for the design as drawn in
+the CI run, over the 20 uA limit; sign-off's own comparison with a clean copy was stopped unfinished, as
+it reruns every row.

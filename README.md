@@ -35,18 +35,19 @@ one bench at one corner.
 | tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI | met |
 | ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 41); 0 at ss_cold, ss_hot and ff_hot | ramp, CI | open at tt |
 | ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 1 | ramp, CI | printed |
-| wake_time, power-down release to first calibrated code | at most 150 ns | 87.1 ns at tt, 87.3 at ss_cold, 87.3 at ss_hot, WAKE_FF | wake, CI | met |
-| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at tt, ss_cold and ss_hot, CONVERT_FF | wake, CI | met |
+| wake_time, power-down release to first calibrated code | at most 150 ns | 87.1 ns at tt, 87.3 at ss_cold, 87.3 at ss_hot, 87.0 at ff_hot | wake, CI | met |
+| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner | wake, CI | met |
 | active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, CI | met at the pins; the total with the logic is over, see below |
-| pd_current, power-down, ff_hot | at most 20 uA | PD_FF | wake, CI | met |
-| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | OFFSET_AFTER | offset, CI | OFFSET_STATE |
-| offset_before_cal (printed) | none | OFFSET_BEFORE | offset, CI | printed |
+| pd_current, power-down, ff_hot | at most 20 uA | 10.4 uA | wake, CI | met |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 1.29 mV at tt, 0.83 at ss_cold, 1.56 at ss_hot, 2.23 at ff_hot; 2 of the 8 runs at ss_cold give no value (the search and its post-processing read one decision at different instants) | offset, CI | open at ss_cold |
+| offset_before_cal (printed) | none | 11.1 mV at tt, 10.2 at ss_cold, 11.1 at ss_hot, 14.5 at ff_hot | offset, CI | printed |
 | slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.92 mV in 15 of 16 runs; one run gives no value | slice, CI | open |
 | preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI | met |
 | preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI | met |
-| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.25 at ss_hot, 0.11 at ff_hot | bias, CI | met |
+| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot | bias, CI | met |
 | bias_off (project row), tail 10 ns after en falls | at most 1% | under 0.01% at every corner | bias, CI | met |
 | reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset, CI | met |
+| trim step at vin (offset bench's fit) | 1.2 to 2.2 mV at every corner (plan) | 1.79 to 2.27 mV at tt, 1.06 to 1.29 at ss_cold, 1.59 to 1.88 at ss_hot, 2.69 to 3.24 at ff_hot | offset, CI | open (doc/notes/trim.md) |
 | inl_p99, sndr, sndr_35, model_match | | not built | model | open |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
 
@@ -94,7 +95,6 @@ The project needs these tools on the PATH:
 | ngspice 45 (with KLU and d_cosim) | every simulation |
 | Verilator | the logic's library, through `ngspice vlnggen` |
 | Magic | the comparator slice's layout, drawn by `layout/comparator.tcl` |
-| setarch (util-linux) | runs ngspice without address randomisation (doc/notes/integration.md) |
 | Yosys | synthesis checks of the logic |
 | `signoff` | the project's sign-off: it runs the benches at every corner and judges each row |
 | Python 3.11 with the packages in `requirements.txt` | measurement, tests and plots |

@@ -4,7 +4,7 @@ Each of the 63 slices holds an input switch, a preamplifier and a clocked latch 
 
 The resistors carry nearly all of each branch and set the gain, so the output pole does not move with the input level. In the first cut the diodes carried only the small difference between the tail's and the bleed sinks' currents, and the delay at 95 MHz grew by 125 ps from tap 1 to tap 63 at tt and by 956 ps at ss_cold. The outputs now sit near 0.28 V, where the diodes carry under 0.1 uA. They stay as the clamp that limits the outputs near 0.5 V when the tail overshoots at wake-up.
 
-The trim sits on the latch's pair drains (dn, dp). Every unit is a PMOS capacitor with its source and drain on a trim line, so it loads its node only while the line is high. Bit i puts 2^i units on dp when u_i = 1 and the same number on dn when u_i = 0, where u = t + 16, so 31 units are always in and one code step moves one unit between the nodes. Local inverters make the complements. One whole unit on dn, switched by cal, moves the threshold by half a step during calibration so that the search rounds instead of truncating. A fixed unit on dn centres t = 0, and two always-out units on dp balance the load of the calibration and fixed units.
+The trim sits on the latch's pair drains (dn, dp). Every unit is an NMOS capacitor (nfet_01v8 0.84/0.15) with its gate on the node and its source and drain on a trim line, so it loads its node once the node has risen past Vth_n while the line is low. Bit i puts 2^i units on dp when u_i = 1 and the same number on dn when u_i = 0, where u = t + 16, so 31 units are always in and one code step moves one unit between the nodes. Local inverters make the complements. One whole unit on dn, switched by cal through a local inverter, moves the threshold by half a step during calibration so that the search rounds instead of truncating. A fixed unit on dn centres t = 0, and two always-out units on dp balance the load of the calibration and fixed units. An hvt PMOS base load on each node and a small lvt PMOS capacitor from each latch input to clkb complete the latch; doc/notes/trim.md gives their reasons.
 
 ## Ports
 
@@ -23,13 +23,13 @@ The comparator instantiates x_switch, x_preamp and x_latch. It is drawn (doc/not
 |---|---|---|
 | input_switch | 6 | nfet_01v8_lvt 8/0.15 and pfet_01v8 2/0.15 in each gate |
 | preamp | 5 MOSFETs, 2 resistors | pair 32/0.5 (16 um2 a device), tail 45/0.5 on vbp (54.5 uA), res_high_po 0.69 x 21 um (about 10 kohm), diodes 1/0.5 |
-| latch | see circuits/latch.sp | lvt input pair 6/0.35, cross-coupled pairs, four resets, NOR latch, 31 trim units with the calibration, fixed and dummy units, line inverters, a 3 x 3 um MIM capacitor on dn and on dp |
+| latch | see circuits/latch.sp | lvt input pair 6/0.35, cross-coupled pairs, four resets, NOR latch, NMOS trim units with the calibration, fixed and dummy units, line inverters, an hvt PMOS base load 2/1 on dn and on dp, lvt kickback cancellation 2/0.35 on each input |
 
 The pair's 16 um2 gives about 3.9 mV rms of pair offset from the kit's coefficient for pfet_01v8_lvt (10.89 mV um a device). The switch's NMOS halves are lvt and 8 um wide because the NMOS carries the signal near 0.612 V, where the PMOS is off: with nfet_01v8 at 4 um the switch alone added 36 ps more delay at tap 63 than at tap 1 at ss_cold.
 
 ## Preamp gain and delay
 
-The preamp bench (`benches/preamp.sp`) runs one slice's switch, preamp and latch (in reset, t = 0) with vbp from the bias block, and an .ac at 95.3125 MHz at nine input levels from 0.100 to 0.612 V. It prints the gain and the delay from vin to the preamp outputs, and the project rows preamp_delay_spread (at most 30 ps) and preamp_gain (at least 2.4) judge them. A delay that grows linearly with the level by D from tap 1 to tap 63 costs A w D / (4 sqrt 2) of error at twice the tone's frequency, about 0.024 mV rms per ps for the -1 dBFS tone. Figures from `signoff sim signoff/shaflash.toml preamp --corner CORNER` of this revision:
+The preamp bench (`benches/preamp.sp`) runs one slice's switch, preamp and latch (in reset, t = 0) with vbp from the bias block, and an .ac at 95.3125 MHz at nine input levels from 0.100 to 0.612 V. It prints the gain and the delay from vin to the preamp outputs, and the project rows preamp_delay_spread (at most 30 ps) and preamp_gain (at least 2.4) judge them. A delay that grows linearly with the level by D from tap 1 to tap 63 costs A w D / (4 sqrt 2) of error at twice the tone's frequency, about 0.024 mV rms per ps for the -1 dBFS tone. Figures from `signoff sim signoff/shaflash.toml preamp --corner CORNER` with the latch as it stood before its kickback cancellation (the CI run of this revision gives the smallest gains 3.00, 3.48, 2.96 and 2.48 and delay spreads 10.8, 16.9, 26.1 and 13.1 ps at tt, ss_cold, ss_hot and ff_hot, because the cancellation capacitors load the preamp outputs):
 
 | Corner | Gain, 0.100 to 0.612 V | Delay spread | Delay |
 |---|---|---|---|

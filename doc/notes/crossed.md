@@ -20,7 +20,7 @@ Figures from `make crossed` on this revision (`signoff sim benches/crossed.toml 
 | tt_rc_high | 3.34 to 3.45 | 13.1 ps | 53.2 uA | 0.02% | 99.97% | 1.02 mV |
 | tt_rc_low | 2.61 to 2.73 | 8.9 ps | 53.2 uA | 0.05% | 99.97% | 0.73 mV |
 | ss_cold_rc_low | 2.71 to 2.90 | 13.2 ps | 47.5 uA | 0.05% | 99.42% | 0.41 mV |
-| ff_hot_rc_high | 2.64 to 3.25 | **38.7 ps** | 59.2 uA | 0.01% | 99.98% | TAP_FF_RC_HIGH |
+| ff_hot_rc_high | 2.64 to 3.25 | **38.7 ps** | 59.2 uA | 0.01% | 99.98% | 1.83 mV |
 
 The bias and the clock driver hold everywhere. The preamp misses two of its project rows:
 
@@ -33,4 +33,7 @@ The bias and the clock driver hold everywhere. The preamp misses two of its proj
   at low input levels (a longer or less lvt pair) rather than the load, and it trades against the gain
   floor above.
 
-Neither is mended yet; both stand in `signoff/pending` as crossed_preamp_gain and crossed_preamp_delay.
+The tap swing's budget holds at tt only; at ff_hot_rc_high the higher string resistance and the hot
+slices' coupling give 1.83 mV, which matters for the model's SNDR at the corners.
+
+`make crossed` ends with an error while these rows are missed. Neither is mended yet; both stand in `signoff/pending` as crossed_preamp_gain and crossed_preamp_delay.

@@ -95,18 +95,19 @@ the taps (a smaller input pair, or a lower string impedance).
 
 ## ngspice crash at start-up
 
-Whole-converter and offset runs sometimes stopped with a segmentation fault (exit -11) right after "Using
-KLU", before the operating point: one ramp at ss_cold in the first cut, and one wake at ss_hot in this
-revision's development runs. The same deck cut to a 1 ns transient crashed in one start-up of three, and
-in none of six with address randomisation off (`setarch -R`), so the fault follows the memory layout and
-not the netlist. Valgrind on the offset deck cut to 2 ns reports 647 reads of uninitialised memory from
-two places in ngspice's digital code models, all from a block that ngspice reallocates when the d_cosim
-instance declares itself irreversible. That declaration takes a place number (the model's `irreversible`
-parameter, 1 by default). With place 2 valgrind reports no error at all, the same 1 ns deck started seven times out of seven with
-address randomisation on, and the instance is still called only on accepted time points, which is what a
-Verilated model needs; with `irreversible=0` it reports none
-either, but the logic would then run ahead on time steps that ngspice later rejects. The logic's glue now
-gives `irreversible=2`, and the Makefile runs sign-off with address randomisation off as well.
+Whole-converter runs sometimes stop with a general protection fault (exit -11) right after "Using KLU",
+before the operating point, always at the same place in the ngspice binary: one ramp at ss_cold in the
+first cut, and in this revision one wake at ss_hot and one at tt in development runs and the planted
+fault's wake at ff_hot in the CI run, so three wake start-ups of about fifteen, and none of about forty
+ramp, sine and offset start-ups. The same wake deck cut to a 1 ns transient crashed in one start-up of
+three. Valgrind on the offset deck cut to 2 ns reports 647 reads of uninitialised memory from two places
+in ngspice's digital code models, all from a block that ngspice reallocates when the d_cosim instance
+declares itself irreversible in place 1, the default. In place 2 valgrind reports no error, and the
+instance is still called only on accepted time points, which is what a Verilated model needs
+(`irreversible=0` also silences valgrind, but the logic would then run ahead on time steps that ngspice
+later rejects). The glue now uses place 2, but the wake deck at tt crashed once more afterwards, and
+running ngspice without address randomisation (`setarch -R`) did not stop it either, so the cause is not
+found. A crash fails its run and its rows, and CI with it; doc/cpu.rst counts them.
 
 A second crash is deterministic: a control block that makes a vector with `let` before the first analysis
 of a deck holding d_cosim stops at once. The offset bench makes its search state after the transient has
@@ -135,5 +136,6 @@ the ramp's resolution. The wrongly flipped decisions in the first runs also fell
 in every slice, which no circuit fault of one slice would do. The offset bench now unsets xtrtol, and its
 search re-checks each threshold 0.15 mV either side, so that a slice whose decisions do not repeat fails
 the row instead of giving a number. The conversion benches keep `xtrtol=7` for their CPU time (doc/cpu.rst),
-which leaves their calibration's last decisions open to the same error; the sine bench at tt was run both
-ways to size it (doc/cpu.rst).
+which leaves their calibration's last decisions open to the same error. A sine run at tt without
+`xtrtol` was started to size that error and stopped unfinished to free the machine for CI, so its size is
+not known yet; the missing code at tt in the ramp (signoff/pending) may be one of its effects.
