@@ -5,7 +5,7 @@ All times are of one core of this machine (8 cores, 24 GB), with one ngspice thr
 The converter's configuration sets ``set xtrtol=7``; the offset bench unsets it for its search
 (doc/notes/integration.md). Each figure names the run that made it: ``signoff sim
 signoff/shaflash.toml BENCH --corner CORNER`` of this revision unless the row says otherwise, and the
-CI run is ``bash .ci/run`` on a clean clone of this revision. Runs made while other simulations shared
+CI run is ``bash .ci/run`` on a clean clone of commit c351264. Runs made while other simulations shared
 the machine read up to about 1.5 times longer than on a quiet one, so the rows say which they were.
 
 Whole converter

@@ -26,8 +26,10 @@ d_cosim. Python in `shaflash/` measures the benches' records.
 
 The converter's figures come from the schematic, with the logic in d_cosim; the comparator slice is also
 drawn, and its own row comes from the extracted slice. Every figure names its run: "CI" is `bash .ci/run`
-on a clean clone of this revision, and `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats
-one bench at one corner.
+on a clean clone of commit c351264, and `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats
+one bench at one corner. The commits after c351264 change the logic glue's d_cosim place (see
+doc/notes/integration.md), the Makefile's sign-off call and text; the converter's runs were not repeated
+after them.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|

@@ -29,7 +29,7 @@ The pair's 16 um2 gives about 3.9 mV rms of pair offset from the kit's coefficie
 
 ## Preamp gain and delay
 
-The preamp bench (`benches/preamp.sp`) runs one slice's switch, preamp and latch (in reset, t = 0) with vbp from the bias block, and an .ac at 95.3125 MHz at nine input levels from 0.100 to 0.612 V. It prints the gain and the delay from vin to the preamp outputs, and the project rows preamp_delay_spread (at most 30 ps) and preamp_gain (at least 2.4) judge them. A delay that grows linearly with the level by D from tap 1 to tap 63 costs A w D / (4 sqrt 2) of error at twice the tone's frequency, about 0.024 mV rms per ps for the -1 dBFS tone. Figures from `signoff sim signoff/shaflash.toml preamp --corner CORNER` with the latch as it stood before its kickback cancellation (the CI run of this revision gives the smallest gains 3.00, 3.48, 2.96 and 2.48 and delay spreads 10.8, 16.9, 26.1 and 13.1 ps at tt, ss_cold, ss_hot and ff_hot, because the cancellation capacitors load the preamp outputs):
+The preamp bench (`benches/preamp.sp`) runs one slice's switch, preamp and latch (in reset, t = 0) with vbp from the bias block, and an .ac at 95.3125 MHz at nine input levels from 0.100 to 0.612 V. It prints the gain and the delay from vin to the preamp outputs, and the project rows preamp_delay_spread (at most 30 ps) and preamp_gain (at least 2.4) judge them. A delay that grows linearly with the level by D from tap 1 to tap 63 costs A w D / (4 sqrt 2) of error at twice the tone's frequency, about 0.024 mV rms per ps for the -1 dBFS tone. Figures from `signoff sim signoff/shaflash.toml preamp --corner CORNER` with the latch as it stood before its kickback cancellation (the CI run of c351264 gives the smallest gains 3.00, 3.48, 2.96 and 2.48 and delay spreads 10.8, 16.9, 26.1 and 13.1 ps at tt, ss_cold, ss_hot and ff_hot, because the cancellation capacitors load the preamp outputs):
 
 | Corner | Gain, 0.100 to 0.612 V | Delay spread | Delay |
 |---|---|---|---|
