@@ -14,7 +14,8 @@ RESOLUTION = 0.1e-3
 MEMORY = 0.3e-3
 SEARCH_REACH = 50e-3
 GAIN_SPAN = 20e-3
-# dout is read where the search reads it, on the falling edge
+# dout is read 0.45 of a period after the strobe, just before the falling edge; the bench's
+# search reads it 1 ns after that edge, which a slow decision near threshold can tell apart
 DECISION_DELAY = 0.45
 # the preamp outputs are read just before the strobe, when they have settled longest
 OUTPUT_LEAD = 0.1e-9
@@ -22,7 +23,7 @@ OUTPUT_LEAD = 0.1e-9
 
 def figures(folder):
     # post imports this module, so its reader is fetched at run time
-    from .post import conditions, read_record
+    from .post import column, conditions, read_record
 
     vdd, _, _ = conditions()
     record = read_record(folder / "offset.txt")
@@ -68,24 +69,18 @@ def figures(folder):
     return result
 
 
-def column(record, name):
-    if name not in record:
-        raise MeasureError(f"the record has no column {name}")
-    return record[name]
-
-
 def sample(record, name, instants):
+    from .post import column
+
     return measure.sample(record["time"], [column(record, name)], instants)[0]
 
 
 def decision_edges(record, vdd, start, stop, phase):
     """Strobe edges of one search, and which of them are the checks at the end."""
-    clock = column(record, "v(xdut.clkl_1)")
-    times = record["time"]
-    above = clock > vdd / 2
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    edges = times[index] + (vdd / 2 - clock[index]) / (clock[index + 1] - clock[index]) * (times[index + 1] - times[index])
-    edges = edges[(edges > start) & (edges < stop)]
+    from .post import rising_edges
+
+    edges = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, start)
+    edges = edges[edges < stop]
     trial = sample(record, "v(trial)", edges) > 0.5
     if np.count_nonzero(trial) != DECISIONS:
         raise MeasureError(f"the search {phase} calibration made {np.count_nonzero(trial)} decisions, not {DECISIONS}")
