@@ -18,12 +18,12 @@ iref flows into two nfet diode units, and an x4 mirror of eight units drives the
 
 At wake-up a boost pulse (en and not en delayed by an RC, 12.5 ns at tt) switches onto vbp a second diode eight times the first together with a sink eight times the mirror. Because the boost runs at the final current density, vbp slews from the rail and settles toward its final value with a ninth of the time constant, and nothing has to be undone when the boost ends. The release is ordered. The drain switch opens first, while the two boost devices carry equal currents, and the boost gates are cut from vbp and iref four gate delays later. At power-down vbp is pulled to vdd and iref floats up to the compliance of its source.
 
-The bias bench (`benches/bias.sp`, rows bias_settle and bias_off) loads vbp with the 63 real preamps on their own taps and the 0.2 pF column wire, and reads the tail device current of preamps 1 and 63. Every figure below is from `signoff sim signoff/shaflash.toml bias --corner CORNER` of this revision.
+The bias bench (`benches/bias.sp`, rows bias_settle and bias_off) loads vbp with the 63 real preamps on their own taps and the 0.2 pF column wire, and reads the tail device current of preamps 1 and 63. The first three lines below are from the bias bench in the CI run of c351264; the boost pulse was read by a probe copy of the same bench at each corner, made while the tail was still 46 um (the pulse does not depend on it).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Tail current, settled (uA) | 54.3 | 48.6 | 53.3 | 60.6 |
-| Largest error from 40 to 100 ns after en (%) | 0.03 | 0.04 | 0.25 | 0.11 |
+| Tail current, settled (uA) | 53.2 | 47.5 | 52.2 | 59.3 |
+| Largest error from 40 to 100 ns after en (%) | 0.03 | 0.04 | 0.21 | 0.09 |
 | Tail 10 ns after en falls (% of settled) | 0.00 | 0.00 | 0.00 | 0.00 |
 | Boost pulse (ns) | 12.5 | 14.9 | 16.8 | 13.5 |
 
