@@ -8,7 +8,10 @@ shaflash ramp: wake-up and calibration, then a ramp rising half an LSB per sampl
 .param rampstart={vrefn-2*lsb}
 .param rampstop={vrefp+2*lsb}
 .param tstop={tramp+(rampstop-rampstart)/(0.5*lsb)*tclk+5*tclk}
-.csparam tstop={tstop}
+* ngspice 45 can fault at the start of the transient when a vector was made before the first
+* analysis of a deck holding the d_cosim logic, and .csparam makes one, so the transient is a
+* dot card that the control block runs.
+.tran 100p {tstop}
 
 ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 vcal_en cal_en_source 0 {vdd}
@@ -21,7 +24,7 @@ xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 vali
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
-tran 100p $&tstop
+run
 wrdata ramp.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
 .endc
 .end

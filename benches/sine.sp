@@ -6,7 +6,10 @@ shaflash sine: wake-up and calibration, then 128 samples of a coherent -1 dBFS t
 .param fin={61/128*fs}
 .param amplitude={0.5*(vrefp-vrefn)*pwr(10,-1/20)}
 .param tstop={ten+120n+130*tclk}
-.csparam tstop={tstop}
+* ngspice 45 can fault at the start of the transient when a vector was made before the first
+* analysis of a deck holding the d_cosim logic, and .csparam makes one, so the transient is a
+* dot card that the control block runs.
+.tran 100p {tstop}
 
 ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 vcal_en cal_en_source 0 {vdd}
@@ -19,7 +22,7 @@ xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 vali
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(xdut.tap32)
-tran 100p $&tstop
+run
 wrdata sine.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(xdut.tap32)
 .endc
 .end

@@ -4,7 +4,10 @@ shaflash wake: power-down leakage, wake-up and calibration, then 20 cycles conve
 
 .param ten=41.3n
 .param tstop={ten+150n+20*tclk}
-.csparam tstop={tstop}
+* ngspice 45 can fault at the start of the transient when a vector was made before the first
+* analysis of a deck holding the d_cosim logic, and .csparam makes one, so the transient is a
+* dot card that the control block runs.
+.tran 100p {tstop}
 
 * en rises at an arbitrary clock phase after a power-down long enough to read the leakage
 ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
@@ -24,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(iref) v(vddl)
 + i(vsupply) i(vrp) i(vrn) i(viref)
-tran 100p $&tstop
+run
 wrdata wake.txt v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(iref) v(vddl)
 + i(vsupply) i(vrp) i(vrn) i(viref)
 .endc

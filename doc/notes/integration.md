@@ -95,23 +95,34 @@ the taps (a smaller input pair, or a lower string impedance).
 
 ## ngspice crash at start-up
 
-Whole-converter runs sometimes stop with a general protection fault (exit -11) right after "Using KLU",
-before the operating point, always at the same place in the ngspice binary: one ramp at ss_cold in the
-first cut, and in this revision one wake at ss_hot and one at tt in development runs and the planted
-fault's wake at ff_hot in the CI run, so three wake start-ups of about fifteen, and none of about forty
-ramp, sine and offset start-ups. The same wake deck cut to a 1 ns transient crashed in one start-up of
-three. Valgrind on the offset deck cut to 2 ns reports 647 reads of uninitialised memory from two places
-in ngspice's digital code models, all from a block that ngspice reallocates when the d_cosim instance
-declares itself irreversible in place 1, the default. In place 2 valgrind reports no error, and the
-instance is still called only on accepted time points, which is what a Verilated model needs
-(`irreversible=0` also silences valgrind, but the logic would then run ahead on time steps that ngspice
-later rejects). The glue now uses place 2, but the wake deck at tt crashed once more afterwards, and
-running ngspice without address randomisation (`setarch -R`) did not stop it either, so the cause is not
-found. A crash fails its run and its rows, and CI with it; doc/cpu.rst counts them.
+Whole-converter runs stopped now and then with a general protection fault at the start of the
+transient, always at the same place in the ngspice binary. Run under gdb (the binary is stripped, so
+the backtrace is read by address and by the strings each function uses), the fault lies in ngspice's
+command-completion tree: as the transient opens its output plot, every saved vector's name is added to
+the tree of vector names for command completion, and the walk along the tree reads a node whose name
+pointer is garbage. ngspice builds that tree whenever it reads a file without `-q`, and nothing a deck
+computes depends on it.
 
-A second crash is deterministic: a control block that makes a vector with `let` before the first analysis
-of a deck holding d_cosim stops at once. The offset bench makes its search state after the transient has
-started.
+The tree's first vector name comes from a vector made before the first analysis, which `.csparam`
+does. Start-ups of the wake deck cut to a 0.5 ns transient at tt (build/work, not kept):
+
+| Deck | Start-ups | Faults |
+|---|---|---|
+| as the wake bench was (`.csparam tstop`, four saved currents) | 3 | 3 |
+| the same under gdb, without address randomisation | 2 | 2 |
+| without the four saved currents | 6, and 3 under gdb | 0 |
+| without `.csparam`, the transient as a `.tran` card run by the control block | 6, and 3 under gdb | 0 |
+
+The sine deck with `.csparam` and 324 saved vectors faulted once in five start-ups of the CPU
+experiments (doc/cpu.rst). A control block that makes a vector with `let` before the first analysis of a
+deck holding d_cosim stops at once, which is the same tree. So every converter deck (wake, ramp, sine,
+offset) now makes no vector before its transient: the transient is a `.tran` card that the control
+block starts with `run`, and the offset bench's search reads its constants (tstop, tclk, vrefn, the LSB
+and vdd/2) from voltage sources at its first stop. The exact corruption was not traced further. Valgrind
+on the cut wake deck (memcheck) reports no read of freed memory, but 647 reads of uninitialised memory
+from two places in ngspice's digital code models with the d_cosim instance in irreversible place 2,
+where the offset deck had shown none, so place 2 did not remove them. A crash would still fail its run and
+CI; doc/cpu.rst counts them.
 
 ## Decisions that flipped near threshold
 
