@@ -11,15 +11,23 @@ the machine read up to about 1.5 times longer than on a quiet one, so the rows s
 Whole converter
 ---------------
 
+The figures come from the sine deck cut to a 200 ns transient at tt (40 cycles: wake-up, calibration
+and 21 conversions), run by hand with ``rusage all`` in build/work (not kept) while four to six other
+runs shared the machine, so the times compare roughly and the iteration counts exactly. A run spends about 97 s reading the deck and expanding the kit's device subcircuits before its
+transient (69 s of it in subcircuit and parameter expansion), and holds 3.3 GB.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
      - Run
-   * - CPU per 5 ns clock cycle at tt
-     - about 17 s
-     - sine at tt: about 43 minutes of CPU for 155 cycles, on a loaded machine
+   * - CPU per 5 ns clock cycle at tt, with device bypass
+     - 16.1 s
+     - the cut sine deck with ``bypass=1``: 646 s of transient for 40 cycles
+   * - the same without device bypass
+     - 19.8 s
+     - the cut sine deck as configured before: 792 s
    * - the first cut's figure
      - 10.1 s
      - wake at tt of the first cut, on a quieter machine
@@ -27,11 +35,58 @@ Whole converter
      - 6 s
      - not met; listed in ``signoff/pending`` as cpu_per_cycle
 
-The slice now has about 70 device instances against 61, the preamp's resistors and the latch's new
-base load and kickback cancellation among them, and the step control takes more points around each
-decision. Looser tolerances were not taken: with ``xtrtol`` at 3.5 or 2 the latch's decisions near
-threshold still flip (doc/notes/integration.md), and those decisions are what the offset and slice
-rows measure.
+Three quarters of the transient's time is device evaluation (613 of 792 s), at about 28 ms for each
+Newton iteration of the whole converter, and there are 5.5 iterations for each accepted time point and
+about 100 time points a cycle. The slice has 68 device instances, and 63 slices hold all but about 200 of
+the converter's devices.
+
+ngspice options
+---------------
+
+Each option was added to ``klu`` with ``xtrtol=7`` in the same cut deck, and each run's 63 trims after
+calibration and its 21 codes were compared with the first row's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Transient CPU
+     - Newton iterations
+     - Time points accepted / rejected
+     - Trims and codes
+   * - none (as configured before)
+     - 792 s
+     - 21,620
+     - 3,941 / 741
+     - reference: every trim 0 (mismatch off)
+   * - ``bypass=1``
+     - 646 s
+     - 22,117
+     - 3,932 / 727
+     - the same
+   * - ``abstol=1e-10 vntol=5e-6``
+     - 909 s
+     - 21,269
+     - 3,927 / 743
+     - the same
+   * - ``reltol=2e-3 abstol=1e-10 vntol=5e-6``
+     - 754 s
+     - 17,296
+     - 3,298 / 409
+     - every trim 8 instead of 0, and 11 of the 21 codes one lower
+   * - ``method=gear``
+     - 1,125 s
+     - 26,610
+     - 5,237 / 1,328
+     - the same
+
+Device bypass lets ngspice skip a device whose terminal voltages moved less than its tolerances since
+the last evaluation. It cuts the load time by a quarter for the same iterations and points, and it is
+now set for every bench of the converter. The looser tolerances break the calibration's decisions,
+and gear integration takes more steps. The offset bench at tt with mismatch off, run with and without
+bypass at the same time (``signoff sim`` with the configuration's options edited in a copy), gives
+thresholds within 0.13 mV of each other (0.64 to 0.73 mV with bypass, 0.67 to 0.76 mV without), the
+same trims and the same preamp gains within 0.4%, in 377 s against 438 s.
 
 Benches
 -------
