@@ -13,3 +13,20 @@ build/layout/comparator.gds: layout/comparator.tcl
 		< /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@test -s $@ || (tail -20 build/layout/magic.log; exit 1)
 	@grep '^comparator:' build/layout/magic.log
+
+# Extracted slice for the converter's benches, capacitance only, with parallel MOSFETs merged
+SIGNOFF ?= signoff
+PYTHON ?= python3
+SLICE_SCHEMATIC := circuits/comparator.sp circuits/input_switch.sp circuits/preamp.sp circuits/latch.sp
+
+.PHONY: extracted
+
+extracted: build/layout/comparator.merged.spice
+
+# signoff extract matches the layout to the schematic first, and writes nothing if they differ.
+build/layout/comparator.spice: build/layout/comparator.gds signoff/comparator.toml $(SLICE_SCHEMATIC)
+	rm -f $@
+	$(SIGNOFF) extract signoff/comparator.toml comparator --to build/layout
+
+build/layout/comparator.merged.spice: build/layout/comparator.spice tools/merge_extracted.py
+	$(PYTHON) tools/merge_extracted.py $< $@

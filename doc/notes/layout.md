@@ -107,3 +107,82 @@ The figure `doc/plots/comparator_layout.png` shows `build/layout/comparator.gds`
 | LVS: five pfet_01v8_lvt in the layout against four | the pair's dummies had their gates on vdd, so they were not shorted | dummies have every terminal on tail |
 | met3.6 on the trunk of a net with one track | a trunk of one via is 0.4 um long | trunks are at least 0.8 um long |
 | Magic crashed after the flatten | `cellname delete` of the unflattened cell | the unflattened cell is left in memory |
+
+## Extracted netlist
+
+The converter needs the slice 63 times, so its benches get a netlist of the drawn slice in which
+parallel devices are merged. `make extracted` writes it in two steps:
+
+1. `signoff extract` matches the layout to the schematic and writes the flat extraction with
+   capacitance only, as `build/layout/comparator.spice`. It has the schematic's port order and net
+   names, with the level of the child flattened into the name (`x_latch_dn` for `x_latch/dn`).
+2. `tools/merge_extracted.py` writes `build/layout/comparator.merged.spice`, in which every group of
+   exactly parallel MOSFETs is one instance.
+
+Two MOSFETs are parallel when model, gate, bulk, W, L and every other value agree and their drain and
+source nets are the same pair in either order. The merged instance takes the first device's name and
+orientation, with `m=N` and `mult=N`. Magic puts the whole area and perimeter of a shared diffusion
+on one device and zero on its neighbours, so the merged instance gets the group's mean junction
+values, and `m` multiplies them back to the group's total. Capacitors, the two resistors and any
+device that already carries `m` or `mult` are copied unchanged. Shorted dummies are kept. The two
+end fingers of the preamp pair (gate, source and drain on tail) become one instance with `m=2`, which
+loads tail with its junctions as drawn, and LVS drops it.
+
+| Netlist | MOSFETs | Resistors | Capacitors |
+|---|---|---|---|
+| flat extraction | 144 | 2 | 316 |
+| merged | 67 | 2 | 316 |
+| schematic | 66 instances | 2 | 0 |
+
+The merged netlist has one instance more than the schematic, the pair's dummies. It holds all of
+Magic's 774.2 fF. With the merged netlist named as the slice's `extracted`, the slice's configuration
+passes lvs (68 devices and 16 ports) and pex (the netlist matches the schematic and holds at least
+half of Magic's capacitance). The pex check does fail when one trim group is moved to the other
+node, or when the capacitors are cut to 40%.
+
+### Mismatch
+
+Copies made with `m` share one mismatch draw (Notes on signoff, ngspice and the kit, section
+ngspice), and the kit scales the threshold mismatch of a 1.8 V MOSFET by 1/sqrt(l w mult). With
+`mult=N` as well, a merged group draws as one device of N times the area, which is what N parallel
+copies add up to to first order. So the merged netlist keeps the mismatch of the flat extraction
+for the trim groups, the preamp pair (eight fingers a side) and its tail. Without `mult` the pair's
+offset would come out sqrt(8) times too large. A check at tt with 40 groups of 16 trim units at
+Vgs = 0.9 V and Vds = 0.1 V gives a spread of the group current of 4.6% for separate units, 4.0% for
+`m=16 mult=16` and 18.1% for `m=16` alone.
+
+The schematic writes its trim groups with `m` and no `mult`, so each of its groups draws as a single
+unit, sqrt(N) times more than the drawn bank. The trim unit (nfet_01v8 0.84/0.15) has a threshold
+sigma of about 24 mV. In a transient at tt, one sigma moves the charge that an in unit takes up to a
+node voltage of 0.8, 1.0, 1.2 and 1.6 V by 9.2, 11.6, 12.4 and 13.0 aF. One code step moves one unit
+from in to out on one node and from out to in on the other, which is 226, 437, 676 and 1185 aF at
+those voltages. One unit's mismatch is therefore 1.1 to 4.1% of a step, depending on how far the
+nodes have risen when the decision forms.
+
+| Error in steps, one sigma | Drawn or merged | Schematic |
+|---|---|---|
+| bit 4 group (16 units) | 0.04 to 0.16 | 0.18 to 0.66 |
+| bit 4 carry (all 62 switched units change nodes) | 0.09 to 0.32 | 0.29 to 1.07 |
+
+### Simulation time
+
+The wake bench was cut short and run at tt with no mismatch, on one thread with signoff's start-up
+file. The machine carried other work, so times can be off by about 10%.
+
+| Slice | Stop | Transient analysis time | Transient iterations | Accepted timepoints | Memory |
+|---|---|---|---|---|---|
+| schematic | 60 ns | 154.0 s | 3741 | 905 | 3.3 GB |
+| merged extraction | 60 ns | 162.8 s | 3479 | 891 | 3.3 GB |
+| flat extraction | 60 ns | 310.1 s | 3480 | 891 | 6.7 GB |
+| schematic | 120 ns | 413.0 s | 10737 | 2090 | 3.3 GB |
+| merged extraction | 120 ns | 366.6 s | 9008 | 2032 | 3.3 GB |
+
+An iteration costs 6 to 14% more with the merged netlist than with the schematic, and the transient
+took fewer iterations, so a converter run costs about as much as before. The flat extraction doubles
+both time and memory, while the merged and the flat netlist give the same waveforms (vin within
+30 uV over the 60 ns). The .ac bench tap_lag took 83.4 s of analysis with the merged netlist against
+42.1 s with the schematic, because each of its nine operating points needed gmin stepping.
+
+The extracted slice couples vin into the taps more strongly than the schematic. In tap_lag at tt the
+coupling per slice rises from 5.5 to 10.1 fF, and the estimated swing of tap 32 from 0.88 to
+1.44 mV rms, against the 1.5 mV of the row tap_swing.
