@@ -14,9 +14,10 @@ RESOLUTION = 0.1e-3
 MEMORY = 0.3e-3
 SEARCH_REACH = 50e-3
 GAIN_SPAN = 20e-3
-# dout is read 0.45 of a period after the strobe, just before the falling edge; the bench's
-# search reads it 1 ns after that edge, which a slow decision near threshold can tell apart
-DECISION_DELAY = 0.45
+# dout is read 1 ns after the bench clock's falling edge, where the bench's search reads it. The
+# latch clock lags the bench clock by up to 0.6 ns, and a decision near threshold can take 1.8 ns
+# at ss_cold, so an earlier instant can catch dout moving.
+READ_DELAY = 1e-9
 # the preamp outputs are read just before the strobe, when they have settled longest
 OUTPUT_LEAD = 0.1e-9
 
@@ -38,9 +39,10 @@ def figures(folder):
     for phase, (start, stop) in phases.items():
         edges, checks = decision_edges(record, vdd, start, stop, phase)
         period = float(np.median(np.diff(edges)))
+        reads = np.ceil(edges / period) * period + READ_DELAY
         for number in SLICES:
             inputs = sample(record, f"v(vin{number})", edges) - sample(record, f"v(xdut.tap{number})", edges)
-            decisions = sample(record, f"v(xdut.dout{number - 1})", edges + DECISION_DELAY * period) > vdd / 2
+            decisions = sample(record, f"v(xdut.dout{number - 1})", reads) > vdd / 2
             agree_with_search(sample(record, f"v(vin{number}_source)", edges), decisions, number, phase)
             found[phase, number] = threshold(inputs, decisions, checks, f"slice {number} {phase} calibration")
             outputs = (sample(record, f"v(xdut.xc{number}.outp)", edges - OUTPUT_LEAD)

@@ -150,3 +150,18 @@ the row instead of giving a number. The conversion benches keep `xtrtol=7` for t
 which leaves their calibration's last decisions open to the same error. A sine run at tt without
 `xtrtol` was started to size that error and stopped unfinished to free the machine for CI, so its size is
 not known yet; the missing code at tt in the ramp (signoff/pending) may be one of its effects.
+
+## Where the offset bench reads a decision
+
+In the CI run of c351264 two of the eight offset runs at ss_cold gave no value, because the search in
+the deck's control block had read one decision otherwise than the post-processing. The search reads
+dout when the transient stops, 1 ns after the bench clock's falling edge, and the post-processing read
+it 0.45 of a period after the strobe. At ss_cold the latch clock (clkl_1) lags the bench clock by
+0.59 ns, and a decision near threshold reaches dout up to 1.8 ns after the strobe. A first repair read
+both 0.1 ns before the bench clock's falling edge, which at ss_cold is only 1.8 ns after the strobe:
+four of six runs then failed, with dout caught half-way. Both now read at the search's instant, when the
+latch is in reset and its NOR stage holds what the logic registered at the falling edge of its own
+clock. With that, all eight runs at ss_cold give a value, 0.53 to 0.83 mV after calibration and 4.6 to
+10.2 mV before (`signoff sim signoff/shaflash.toml offset --corner ss_cold` of this revision), and the
+post-processing, run again on the record of the offset bench at tt with mismatch off, gives the same
+thresholds as before the change.
