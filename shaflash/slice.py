@@ -18,28 +18,44 @@ CODE_MIN, CODE_MAX = -(1 << (BITS - 1)), (1 << (BITS - 1)) - 1
 # the rows' two tap levels, used when signoff sets none
 TAP_LEVELS = (0.108, 0.604)
 
+# Clock as on the converter's bench. The transient runs without a break from one operating
+# point, so the latch and the preamp carry the last cycle into the next as in the converter.
 PERIOD = 5e-9
 EDGE = 50e-12
+FIRST_RISE = PERIOD / 2
 SOURCE_OHMS = 50
-# Every trial starts from an operating point with the latch in reset, so the first
-# rising edge comes early. The lines move just after the falling edge that ends the first
-# cycle, as the logic's falling-edge registers move them, and dout is read at the middle
-# of each falling edge.
-FIRST_RISE = 0.2e-9
-FIRST_READ = FIRST_RISE + PERIOD / 2 + EDGE / 2
-LINE_MOVE = FIRST_RISE + PERIOD / 2 + 0.1e-9
-SECOND_READ = FIRST_READ + PERIOD
-STOP = SECOND_READ + EDGE / 2
+
+# The logic reads dout at the falling edge and moves its lines 300 ps later, its
+# co-simulation's clock-to-output delay.
+READ_DELAY = EDGE / 2
+LINE_DELAY = 0.3e-9
+
+# Each trial's input is held until the falling edge that reads its decision, since a decision
+# near threshold is still open a nanosecond after the strobe. The input then moves with the
+# lines to the level of the cycle before the next trial, and on to the trial's own level 1 ns
+# after that cycle's strobe, which leaves 4 ns for the preamp to settle.
+PRIME_HOLD = 1e-9
+
+# the logic's N_SETTLE falling edges on the tap before its search
+SETTLE_CYCLES = 6
 
 WINDOW = 60e-3
 RESOLUTION = 0.05e-3
 MONOTONIC_MARGIN = 0.2e-3
 STEP_WINDOW = 20e-3
 
-# The step is held to 10 ps through every trial. Where ngspice's own step control lands on
-# the regeneration moves the threshold, and at 100 ps it came out 0.2 mV off.
+# The previous decision moves the threshold, so each trial follows a cycle whose input, a
+# margin beyond the nearest level known to give that decision, fixes it. The search after a 1
+# starts in a narrow window around the threshold after a 0.
+PRIME_MARGIN = 10e-3
+MEMORY_WINDOW = 3e-3
+
+# The step is held to 10 ps over the whole transient. Where ngspice's own step control lands
+# on the regeneration moves the threshold, and at 100 ps it came out 0.2 mV off.
 MAX_STEP = 10e-12
 TRIAL_SECONDS = 300
+# the transient's nominal end, far beyond the few hundred cycles that a tap level takes
+MAX_CYCLES = 1000
 
 LINES = ("sel", "selb", "cal", "trim4", "trim3", "trim2", "trim1", "trim0")
 
@@ -114,6 +130,49 @@ def threshold(decide, center, window, resolution=RESOLUTION):
     level = bisect(decide, center - window, center + window, resolution)
     check_monotonic(decide, level)
     return level
+
+
+class Primed:
+    """decide(level) for a search with the slice's previous decision held at previous.
+
+    decide(level, previous, prime) gives the decision on level after a cycle on prime, which
+    must itself decide previous. The prime sits a margin beyond the nearest level that has
+    given previous, so the step into a trial stays small once the search closes in.
+    """
+
+    def __init__(self, decide, previous, low, high, margin=PRIME_MARGIN):
+        self.decide = decide
+        self.previous = previous
+        self.margin = margin
+        self.zero, self.one = low, high
+
+    def prime(self):
+        return self.one + self.margin if self.previous else self.zero - self.margin
+
+    def __call__(self, level):
+        decision = self.decide(level, self.previous, self.prime())
+        if decision:
+            self.one = min(self.one, level)
+        else:
+            self.zero = max(self.zero, level)
+        return decision
+
+
+def threshold_after(decide, previous, center, window, resolution=RESOLUTION):
+    """Threshold with the slice's previous decision held at previous."""
+    return threshold(Primed(decide, previous, center - window, center + window), center, window, resolution)
+
+
+def threshold_pair(decide, center, window, resolution=RESOLUTION):
+    """Thresholds after a 0 and after a 1."""
+    after_zero = threshold_after(decide, 0, center, window, resolution)
+    try:
+        after_one = threshold_after(decide, 1, after_zero, MEMORY_WINDOW, resolution)
+    except SpiceError:
+        raise
+    except SliceError:
+        after_one = threshold_after(decide, 1, center, window, resolution)
+    return after_zero, after_one
 
 
 def neighbour_code(code):
@@ -206,6 +265,48 @@ class Ngspice:
         self.log.close()
 
 
+# clock and schedule
+
+def strobe(cycle):
+    """Rising clock edge of a cycle, counted from 0."""
+    return FIRST_RISE + cycle * PERIOD
+
+
+def read_time(cycle):
+    """Middle of the falling edge that ends the cycle, where the logic registers dout."""
+    return strobe(cycle) + PERIOD / 2 + READ_DELAY
+
+
+def line_time(cycle):
+    """Where the lines for a cycle move, after the falling edge that ends the cycle before."""
+    return strobe(cycle) - PERIOD / 2 + LINE_DELAY
+
+
+class Waveform:
+    """A source's piecewise-linear level, extended as the bench schedules moves."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    def move(self, when, level):
+        """Moves to level over one edge from when, which must lie after every earlier move."""
+        if level == self.level:
+            return False
+        if when < self.points[-1][0]:
+            raise ValueError(f"a move at {when:.4g} s comes before one at {self.points[-1][0]:.4g} s")
+        self.points += [(when, self.level), (when + EDGE, level)]
+        return True
+
+    def pwl(self, now):
+        """The points from the last one at or before now, which is all that ngspice still needs."""
+        first = max((index for index, (when, _) in enumerate(self.points) if when <= now), default=0)
+        return " ".join(f"{when:.12g} {level:.9g}" for when, level in self.points[first:])
+
+
 # the slice in ngspice
 
 @dataclass(frozen=True)
@@ -217,6 +318,9 @@ class Lines:
     def levels(self):
         return dict(zip(LINES, (self.sel, 1 - self.sel, self.cal) + trim_lines(self.code)))
 
+
+# lines as the logic's reset leaves them: both inputs on the tap, trims at zero
+RESET = Lines(sel=1)
 
 DECK = """\
 shaflash slice: one comparator slice, its lines driven by the testbench
@@ -239,7 +343,7 @@ vclk clk_source 0 pulse(0 {{vdd}} {first_rise} {edge} {edge} {high} {period})
 rclk clk_source clk {ohms}
 
 vtap tap 0 {vtap}
-vvin vin_source 0 dc {vtap}
+vvin vin_source 0 pwl(0 {vtap} 1 {vtap})
 rvin vin_source vin {ohms}
 
 viso iso_source 0 0
@@ -261,24 +365,33 @@ set num_threads=1
 set ng_nomodcheck
 set ngbehavior=hsa
 set numdgt=10
+set noaskquit
 """
 
 
 class SliceBench:
-    """The slice on its tap, one decision per short transient started from an operating point."""
+    """The slice on its tap in one transient, clocked without a break and driven cycle by cycle."""
 
     def __init__(self, session, vdd, vtap, max_step=MAX_STEP):
         self.session = session
         self.vdd = vdd
         self.vtap = vtap
         self.max_step = max_step
+        self.cycle = 0
+        self.lines = RESET
+        self.sources = {name: Waveform(level * vdd) for name, level in RESET.levels().items()}
+        self.sources["vin"] = Waveform(vtap)
+        self.changed = set()
+        self.running = False
         self.trials = 0
         self.undecided = 0
+        self.last_read = None
 
     @staticmethod
     def deck(header, netlist, vdd, vtap):
-        lines = "".join(f"v{name} {name}_source 0 pwl(0 0 1 0)\nr{name} {name}_source {name} {SOURCE_OHMS}\n"
-                        for name in LINES)
+        lines = "".join(f"v{name} {name}_source 0 pwl(0 {level * vdd:g} 1 {level * vdd:g})\n"
+                        f"r{name} {name}_source {name} {SOURCE_OHMS}\n"
+                        for name, level in RESET.levels().items())
         return DECK.format(header=header, netlist=netlist, vtap=f"{vtap:.6g}", ohms=SOURCE_OHMS,
                            period=f"{PERIOD:g}", first_rise=f"{FIRST_RISE:g}", edge=f"{EDGE:g}",
                            high=f"{PERIOD / 2 - EDGE:g}", lines=lines)
@@ -287,48 +400,95 @@ class SliceBench:
         text = self.session.run([f"source {deck}", "save dout", "echo loaded = 1"])
         parse_values(text, ["loaded"])
 
-    def _line_commands(self, before, after):
-        commands = []
-        start, end = before.levels(), after.levels()
-        for name in LINES:
-            first, second = start[name] * self.vdd, end[name] * self.vdd
-            commands.append(f"alter @v{name}[pwl] = [ 0 {first:g} {LINE_MOVE:g} {first:g} "
-                            f"{LINE_MOVE + EDGE:g} {second:g} ]")
-        return commands
+    def _move(self, name, when, level):
+        if self.sources[name].move(when, level):
+            self.changed.add(name)
 
-    def decide(self, vin, before, after=None):
-        """dout (0 or 1) at the falling edge that ends the second cycle."""
-        after = before if after is None else after
-        commands = ["destroy all", f"alter vvin dc = {vin:.9g}"] + self._line_commands(before, after) + [
-            f"tran {self.max_step:g} {STOP:g} 0 {self.max_step:g}",
-            f"meas tran dout_first find v(dout) at={FIRST_READ:g}",
-            f"meas tran dout_second find v(dout) at={SECOND_READ:g}",
-            "let time_last = time[length(time) - 1]",
-            "print dout_first dout_second time_last",
-        ]
-        values = parse_values(self.session.run(commands), ["dout_first", "dout_second", "time_last"])
-        if values["time_last"] < STOP * (1 - 1e-6):
+    def _run(self, lines, count):
+        """Runs count cycles with the lines moved before the first, and returns their decisions."""
+        first = self.cycle
+        if lines != self.lines:
+            for name, level in lines.levels().items():
+                self._move(name, line_time(first), level * self.vdd)
+            self.lines = lines
+        last = first + count - 1
+
+        now = read_time(first - 1) if first else 0.0
+        commands = [f"alter @v{name}[pwl] = [ {self.sources[name].pwl(now)} ]" for name in sorted(self.changed)]
+        self.changed.clear()
+        if self.running:
+            commands += ["delete all", f"stop when time > {read_time(last):.12g}", "resume"]
+        else:
+            commands += [f"stop when time > {read_time(last):.12g}",
+                         f"tran {self.max_step:g} {MAX_CYCLES * PERIOD:g} 0 {self.max_step:g}"]
+            self.running = True
+        names = [f"dout{cycle}" for cycle in range(first, last + 1)]
+        commands += [f"meas tran {name} find v(dout) at={read_time(cycle):.12g}"
+                     for name, cycle in zip(names, range(first, last + 1))]
+        commands += ["let time_last = time[length(time) - 1]", "print " + " ".join(names + ["time_last"])]
+        values = parse_values(self.session.run(commands), names + ["time_last"])
+        if values["time_last"] < read_time(last):
             raise SpiceError(f"the transient stopped at {values['time_last']:.4g} s")
+        self.cycle = last + 1
+
+        decisions = []
+        for name in names:
+            level = values[name] / self.vdd
+            if abs(level - 0.5) < 0.05 / self.vdd:
+                self.undecided += 1
+            decisions.append(int(level > 0.5))
+        self.last_read = values[names[-1]]
+        return decisions
+
+    def step(self, lines):
+        """One cycle with the lines moved before it."""
+        return self._run(lines, 1)[0]
+
+    def decide(self, level, previous, prime, code):
+        """dout on level with the trim code in and the input on vin, after a cycle on prime that decides previous."""
+        first = self.cycle
+        self._move("vin", line_time(first), prime)
+        self._move("vin", strobe(first) + PRIME_HOLD, level)
+        decisions = self._run(Lines(code, cal=0, sel=0), 2)
         self.trials += 1
-        level = values["dout_second"] / self.vdd
-        if abs(level - 0.5) < 0.05 / self.vdd:
-            self.undecided += 1
-        return int(level > 0.5)
+        if decisions[0] != previous:
+            raise NotMonotonic(f"the cycle on {(prime - self.vtap) * 1e3:.3f} mV decided {decisions[0]}, "
+                               f"where {previous} was expected")
+        return decisions[1]
 
     # calibration, as the logic runs it: both inputs on the tap, half-unit cell in
     def calibrate(self):
+        for cycle in range(SETTLE_CYCLES):
+            self.step(Lines(0, cal=int(cycle > 0), sel=1))
+
         def decide(before, trial):
-            return self.decide(self.vtap, Lines(before, cal=1, sel=1), Lines(trial, cal=1, sel=1))
+            if before != self.lines.code:
+                raise SliceError(f"the search's previous code {before} is not the code {self.lines.code} in")
+            self.trials += 1
+            return self.step(Lines(trial, cal=1, sel=1))
         return search_trim(decide)
 
-    def threshold(self, code, center=None, window=WINDOW, resolution=RESOLUTION):
-        """Input level at which the decision changes, with the trim code on and the input on vin."""
-        lines = Lines(code, cal=0, sel=0)
+    def threshold(self, code, previous=0, center=None, window=WINDOW, resolution=RESOLUTION):
+        """Input level at which the decision changes after a decision previous, with the trim code in."""
         center = self.vtap if center is None else center
         try:
-            return threshold(lambda vin: self.decide(vin, lines), center, window, resolution)
+            return threshold_after(lambda level, last, prime: self.decide(level, last, prime, code),
+                                   previous, center, window, resolution)
         except SliceError as error:
-            raise type(error)(f"trim code {code}, tap {self.vtap:g} V: {error}") from None
+            raise self._located(error, code) from None
+
+    def thresholds(self, code, center=None, window=WINDOW, resolution=RESOLUTION):
+        """Thresholds after a 0 and after a 1, with the trim code in."""
+        center = self.vtap if center is None else center
+        try:
+            return threshold_pair(lambda level, last, prime: self.decide(level, last, prime, code),
+                                  center, window, resolution)
+        except SliceError as error:
+            raise self._located(error, code) from None
+
+    def _located(self, error, code):
+        read = "" if self.last_read is None else f" (dout {self.last_read:.2f} V at the last falling edge)"
+        return type(error)(f"trim code {code}, tap {self.vtap:g} V: {error}{read}")
 
 
 @dataclass
@@ -336,18 +496,22 @@ class Result:
     vtap: float
     code: int
     decisions: list
-    after: float
-    before: float
+    after: tuple
+    before: tuple
     step: float
     trials: int = 0
     undecided: int = 0
+    cycles: int = 0
 
     def lines(self):
+        after_middle, before_middle = sum(self.after) / 2, sum(self.before) / 2
+        memory = max((self.after[0] - self.after[1]) / 2, (self.before[0] - self.before[1]) / 2, key=abs)
         return [
-            f"offset_after_mv = {abs(self.after) * 1e3:.4f}",
-            f"offset_before_mv = {abs(self.before) * 1e3:.4f}",
-            f"offset_after_signed_mv = {self.after * 1e3:.4f}",
-            f"offset_before_signed_mv = {self.before * 1e3:.4f}",
+            f"offset_after_mv = {max(map(abs, self.after)) * 1e3:.4f}",
+            f"offset_before_mv = {max(map(abs, self.before)) * 1e3:.4f}",
+            f"offset_after_signed_mv = {after_middle * 1e3:.4f}",
+            f"offset_before_signed_mv = {before_middle * 1e3:.4f}",
+            f"memory_mv = {memory * 1e3:.4f}",
             f"trim_code = {self.code}",
             f"step_mv = {self.step * 1e3:.4f}",
         ]
@@ -355,16 +519,16 @@ class Result:
 
 def measure(bench, resolution=RESOLUTION):
     code, decisions = bench.calibrate()
-    after = bench.threshold(code, resolution=resolution)
-    before = after if code == 0 else bench.threshold(0, resolution=resolution)
+    after = bench.thresholds(code, resolution=resolution)
+    before = after if code == 0 else bench.thresholds(0, resolution=resolution)
     neighbour = neighbour_code(code)
     if neighbour == 0:
-        beside = before
+        beside = before[0]
     else:
-        beside = bench.threshold(neighbour, center=after, window=STEP_WINDOW, resolution=resolution)
-    step = (beside - after) / (neighbour - code)
-    return Result(bench.vtap, code, decisions, after - bench.vtap, before - bench.vtap, step,
-                  bench.trials, bench.undecided)
+        beside = bench.threshold(neighbour, center=after[0], window=STEP_WINDOW, resolution=resolution)
+    step = (beside - after[0]) / (neighbour - code)
+    return Result(bench.vtap, code, decisions, tuple(level - bench.vtap for level in after),
+                  tuple(level - bench.vtap for level in before), step, bench.trials, bench.undecided, bench.cycle)
 
 
 def environment(name):
@@ -409,7 +573,7 @@ def main(argv=None):
 
     for result in results:
         print(f"tap {result.vtap:g} V: code {result.code}, decisions {''.join(map(str, result.decisions))}, "
-              f"{result.trials} trials, {result.undecided} undecided")
+              f"{result.trials} trials in {result.cycles} cycles, {result.undecided} undecided")
         print("\n".join(result.lines()))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + children.ru_utime + children.ru_stime
