@@ -182,8 +182,12 @@ Review of the first cut
      - CI's time left little margin (10.1 s a cycle, 64 minutes).
      - medium
      - The offset bench now finds each threshold by a bench-driven search (69 cycles against 116).
-       Looser tolerances were not taken, because they move the decisions near threshold.
-     - doc/cpu.rst; ci_time in ``signoff/pending``.
+       Device bypass takes a quarter off the load time with the same trims and codes; looser
+       tolerances were not taken, because they move the calibration's decisions (doc/cpu.rst). The
+       start-up fault was traced to ngspice's command-completion tree, fed by a vector made before the
+       first analysis; no deck of the converter makes one now (doc/notes/integration.md).
+     - doc/cpu.rst with its option table and crash count; cpu_per_cycle and ci_time in
+       ``signoff/pending``; every run of CI, where a fault fails its row.
    * - 21
      - The first five codes after calibration were off by up to 5.3 LSB, because vbn was still settling.
      - high
