@@ -22,7 +22,15 @@ xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 vali
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(xdut.tap32)
+* Wake-up and calibration run with ngspice's full truncation control, since with xtrtol=7 a
+* latch's decision within a few mV of threshold can come out either way; conversion then runs
+* with xtrtol=7 again once valid rises.
+unset xtrtol
+stop when v(valid) gt 0.7
 run
+set xtrtol=7
+delete all
+resume
 wrdata sine.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(xdut.tap32)
 .endc
 .end

@@ -27,7 +27,15 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(iref) v(vddl)
 + i(vsupply) i(vrp) i(vrn) i(viref)
+* Wake-up and calibration run with ngspice's full truncation control, since with xtrtol=7 a
+* latch's decision within a few mV of threshold can come out either way; conversion then runs
+* with xtrtol=7 again once valid rises.
+unset xtrtol
+stop when v(valid) gt 0.7
 run
+set xtrtol=7
+delete all
+resume
 wrdata wake.txt v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(iref) v(vddl)
 + i(vsupply) i(vrp) i(vrn) i(viref)
 .endc

@@ -158,8 +158,8 @@ A crash fails its run and its rows. Before the decks changed, three wake start-u
 crashed (development runs at ss_hot and tt, and the planted fault's run at ff_hot in the CI run of
 c351264), and none of about forty ramp, sine and offset start-ups. In this revision's experiments the
 wake deck as it was crashed in 5 of 5 start-ups and the cut sine deck in 1 of 4; with no vector made
-before the first analysis, 12 start-ups of the wake deck and every converter run since (wake, ramp, sine
-and offset at several corners) started cleanly (doc/notes/integration.md).
+before the first analysis, one start-up in about fifty crashed, a ramp at tt
+(doc/notes/integration.md).
 
 CI
 --

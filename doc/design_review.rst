@@ -184,8 +184,9 @@ Review of the first cut
      - The offset bench now finds each threshold by a bench-driven search (69 cycles against 116).
        Device bypass takes a quarter off the load time with the same trims and codes; looser
        tolerances were not taken, because they move the calibration's decisions (doc/cpu.rst). The
-       start-up fault was traced to ngspice's command-completion tree, fed by a vector made before the
-       first analysis; no deck of the converter makes one now (doc/notes/integration.md).
+       start-up fault lies in ngspice's command-completion tree; a vector made before the first analysis
+       set it off in most wake start-ups, no deck makes one now, and about one start-up in fifty still
+       faults (doc/notes/integration.md).
      - doc/cpu.rst with its option table and crash count; cpu_per_cycle and ci_time in
        ``signoff/pending``; every run of CI, where a fault fails its row.
    * - 21

@@ -77,13 +77,19 @@ module cal_controller #(
   end
 
   // conversion samples
+  // The first strobe after the inputs return to vin comes 2.5 ns after the switch, which
+  // kicks the pin, so that sample is dropped and conversion counts from the next one.
+  logic on_vin_settled;
+
   always_ff @(negedge clk or negedge resetn) begin
     if (!resetn) begin
       dout_fall       <= '0;
+      on_vin_settled  <= 1'b0;
       converting_fall <= 1'b0;
     end else begin
       dout_fall       <= dout;
-      converting_fall <= on_vin;
+      on_vin_settled  <= on_vin;
+      converting_fall <= on_vin_settled;
     end
   end
 

@@ -118,7 +118,10 @@ experiments (doc/cpu.rst). A control block that makes a vector with `let` before
 deck holding d_cosim stops at once, which is the same tree. So every converter deck (wake, ramp, sine,
 offset) now makes no vector before its transient: the transient is a `.tran` card that the control
 block starts with `run`, and the offset bench's search reads its constants (tstop, tclk, vrefn, the LSB
-and vdd/2) from voltage sources at its first stop. The exact corruption was not traced further. Valgrind
+and vdd/2) from voltage sources at its first stop. That cut the rate but did not end it: one ramp run
+at tt without `.csparam` faulted at the same place afterwards, in about fifty start-ups of decks
+without it, and the same deck cut short started cleanly five times under gdb and without it. So a
+vector made early is one trigger, not the cause, and the exact corruption was not traced further. Valgrind
 on the cut wake deck (memcheck) reports no read of freed memory, but 647 reads of uninitialised memory
 from two places in ngspice's digital code models with the d_cosim instance in irreversible place 2,
 where the offset deck had shown none, so place 2 did not remove them. A crash would still fail its run and
@@ -147,9 +150,15 @@ the ramp's resolution. The wrongly flipped decisions in the first runs also fell
 in every slice, which no circuit fault of one slice would do. The offset bench now unsets xtrtol, and its
 search re-checks each threshold 0.15 mV either side, so that a slice whose decisions do not repeat fails
 the row instead of giving a number. The conversion benches keep `xtrtol=7` for their CPU time (doc/cpu.rst),
-which leaves their calibration's last decisions open to the same error. A sine run at tt without
-`xtrtol` was started to size that error and stopped unfinished to free the machine for CI, so its size is
-not known yet; the missing code at tt in the ramp (signoff/pending) may be one of its effects.
+which left their calibration's last decisions open to the same error: the ramp at tt missed code 41 in
+the CI run of c351264 and code 44 with device bypass (`signoff sim signoff/shaflash.toml ramp --corner
+tt`, bypass in a copy of the configuration), a different code each time, although every slice is the
+same without mismatch and the sine deck's calibration leaves every trim at zero. A ramp with the full
+control throughout did not finish within the bench's 75 minutes. ngspice takes xtrtol up again whenever
+a stopped transient resumes, so the wake, ramp and sine decks now run the wake-up and calibration with
+the full control and stop when valid rises, then set `xtrtol=7` and resume for the conversion. That
+costs the time of about 14 cycles in the ramp and the sine (their calibration's 20 cycles at 1.7
+times), and about 20 in the wake bench.
 
 ## Where the offset bench reads a decision
 
@@ -165,3 +174,14 @@ clock. With that, all eight runs at ss_cold give a value, 0.53 to 0.83 mV after 
 10.2 mV before (`signoff sim signoff/shaflash.toml offset --corner ss_cold` of this revision), and the
 post-processing, run again on the record of the offset bench at tt with mismatch off, gives the same
 thresholds as before the change.
+
+## First sample after the inputs return to vin
+
+The first strobe after the search comes 2.5 ns after the switches put vin back on the preamps, and
+the switch kicks the pin by up to about 110 mV. In the wake bench at ff_hot with device bypass the
+first converted code was 2 LSB off the input read at the fitted aperture delay, while every later
+code was within 1 LSB (`signoff sim signoff/shaflash.toml wake --corner ff_hot`), which fails the
+row convert. The logic now drops that sample: converting_fall follows the return to vin by one more
+falling edge, so the first code counted is taken 7.5 ns after the switch, and valid rises one clock
+cycle later than before.
+

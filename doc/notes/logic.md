@@ -26,7 +26,7 @@ For example, a comparator whose offset needs a trim of +0.9 step sees trials 0, 
 
 The search rounds only if the half-unit cell lowers the comparator's threshold by half a step while cal is high, that is, if it acts as a trim of t - 0.5. With that polarity the final trim is the nearest step to the offset and the residual is within half a step. With the opposite polarity the residual grows to between half a step and one and a half steps.
 
-The same falling edge that samples the trims also takes dout_fall, the copy of dout used for conversion, together with a flag that is 1 when sel was 0 during the high phase just ended. In thermo_decoder, dout_fall is registered again on the rising edge with no logic in between, so no path runs from a falling-edge register through logic into a rising-edge register. The ones are then counted in eight groups of up to eight bits on one rising edge and summed on the next. A popcount does not care where the ones are, so bubbles in the thermometer code do not upset it. The flag rides along and becomes valid.
+The same falling edge that samples the trims also takes dout_fall, the copy of dout used for conversion, together with a flag that is 1 when sel was 0 during the high phase just ended and during the one before it. The first sample after the inputs return to vin is taken 2.5 ns after the switches move, which kick the pin, so it is dropped (on_vin_settled holds on_vin for one more falling edge). In thermo_decoder, dout_fall is registered again on the rising edge with no logic in between, so no path runs from a falling-edge register through logic into a rising-edge register. The ones are then counted in eight groups of up to eight bits on one rising edge and summed on the next. A popcount does not care where the ones are, so bubbles in the thermometer code do not upset it. The flag rides along and becomes valid.
 
 | Register | Edge | Bits | Function |
 |---|---|---|---|
@@ -34,6 +34,7 @@ The same falling edge that samples the trims also takes dout_fall, the copy of d
 | decide | falling | 5 | one-hot, the bit under decision |
 | cal, on_vin | falling | 2 | cal, and sel kept as its complement |
 | trim | falling | 315 | trims, held as t |
+| on_vin_settled | falling | 1 | on_vin one falling edge later |
 | dout_fall, converting_fall | falling | 64 | conversion sample and its flag |
 | dout_rise, converting_rise | rising | 64 | the same, on the rising edge |
 | group_count, converting_counted | rising | 32 + 1 | group counts |
@@ -50,12 +51,13 @@ Counted from the rising edge R0 on which resetn is released:
 | cal high | F1, the first falling edge |
 | decisions for bits 4 to 0 | F7 to F11, on the samples of R6 to R10 |
 | cal low, sel low | F11 |
-| first sample on vin | R11 |
-| dout_fall, flag | F12 |
-| dout_rise, group counts, code | R12, R13, R14 |
-| valid high with the first calibrated code | R14 |
+| first sample on vin, dropped | R11 |
+| first sample counted | R12 |
+| dout_fall, flag | F13 |
+| dout_rise, group counts, code | R13, R14, R15 |
+| valid high with the first calibrated code | R15 |
 
-So the first calibrated code appears 14 cycles (70 ns) after reset is released, and about 16 cycles (80 ns) after en rises once the two-stage synchroniser is added. A code follows the sample of rising edge R three rising edges later. With cal_en at 0, sel goes low at F6 and valid rises at R9.
+So the first calibrated code appears 15 cycles (75 ns) after reset is released, and the wake bench reads 92 ns from en at tt and ff_hot with the synchroniser and the clock driver. A code follows the sample of rising edge R three rising edges later. With cal_en at 0, sel goes low at F6 and valid rises at R10.
 
 ## d_cosim
 
