@@ -9,16 +9,12 @@ shaflash offset: eight slices on their own inputs, each threshold found by a sea
 .param toff={ten1+34*tclk}
 .param ten2={toff+4*tclk}
 .param tstop={ten2+30*tclk}
-
-* ngspice 45 can fault when a vector is made before the first analysis of a deck holding the
-* d_cosim logic, and .csparam makes one, so the search's constants reach the control block as
-* node voltages, read at its first stop
-vset_tstop set_tstop 0 {tstop}
-vset_tclk set_tclk 0 {tclk}
-vset_tap_zero set_tap_zero 0 {vrefn}
-vset_lsb set_lsb 0 {lsb}
-vset_half_vdd set_half_vdd 0 {vdd/2}
-.tran 100p {tstop}
+.csparam tstop={tstop}
+.csparam tclk={tclk}
+* vrefn and vdd are nodes as well, so the control block takes their values under other names
+.csparam tap_zero={vrefn}
+.csparam lsb={lsb}
+.csparam half_vdd={vdd/2}
 
 ven en_source 0 pwl(0 0 {ten1} 0 {ten1+100p} {vdd} {toff} {vdd} {toff+100p} 0 {ten2} 0 {ten2+100p} {vdd})
 vcal_en cal_en_source 0 pwl(0 {vdd} {toff+tclk} {vdd} {toff+tclk+100p} 0)
@@ -50,8 +46,7 @@ xdut vin1 vin9 vin18 vin27 vin36 vin45 vin54 vin63 vrefp vrefn iref clk en cal_e
 .control
 set wr_singlescale
 set wr_vecnames
-save v(set_tstop) v(set_tclk) v(set_tap_zero) v(set_lsb) v(set_half_vdd)
-+ v(en) v(xdut.sel) v(xdut.clkl_1) v(trial) v(check) v(vin1_source) v(vin1) v(xdut.tap1)
+save v(en) v(xdut.sel) v(xdut.clkl_1) v(trial) v(check) v(vin1_source) v(vin1) v(xdut.tap1)
 + v(xdut.xc1.outp) v(xdut.xc1.outn) v(xdut.dout0) v(vin9_source) v(vin9) v(xdut.tap9)
 + v(xdut.xc9.outp) v(xdut.xc9.outn) v(xdut.dout8) v(vin18_source) v(vin18) v(xdut.tap18)
 + v(xdut.xc18.outp) v(xdut.xc18.outn) v(xdut.dout17) v(vin27_source) v(vin27) v(xdut.tap27)
@@ -75,7 +70,7 @@ unset xtrtol
 
 set stop_at = 6n
 stop when time gt $stop_at
-run
+tran 100p $&tstop
 
 * Search, one decision a cycle, MSB first in overlapping steps of 50 uV codes, so that a
 * decision taken before the input had quite settled is corrected later. The transient stops
@@ -88,11 +83,6 @@ run
 * the first trial a whole cycle on vin. en low clears the search.
 * ngspice 45 stops with a segmentation fault if a vector is made before the first analysis
 * of a deck that holds a d_cosim instance, so the search's state is made here.
-let tstop = v(set_tstop)[0]
-let tclk = v(set_tclk)[0]
-let tap_zero = v(set_tap_zero)[0]
-let lsb = v(set_lsb)[0]
-let half_vdd = v(set_half_vdd)[0]
 let steps = vector(12)
 let steps[0] = 460
 let steps[1] = 250

@@ -158,7 +158,9 @@ A crash fails its run and its rows. Before the decks changed, three wake start-u
 crashed (development runs at ss_hot and tt, and the planted fault's run at ff_hot in the CI run of
 c351264), and none of about forty ramp, sine and offset start-ups. In this revision's experiments the
 wake deck as it was crashed in 5 of 5 start-ups and the cut sine deck in 1 of 4; with no vector made
-before the first analysis, one start-up in about fifty crashed, a ramp at tt
+before the first analysis in the wake, ramp and sine decks, a ramp at tt crashed once in development,
+and a CI run on a clean clone of fbb427c lost the ramp at ff_hot and all eight offset runs at tt, whose
+deck then read its constants from sources; the offset bench is back on ``.csparam``
 (doc/notes/integration.md).
 
 CI

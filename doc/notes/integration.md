@@ -115,13 +115,16 @@ does. Start-ups of the wake deck cut to a 0.5 ns transient at tt (build/work, no
 
 The sine deck with `.csparam` and 324 saved vectors faulted once in five start-ups of the CPU
 experiments (doc/cpu.rst). A control block that makes a vector with `let` before the first analysis of a
-deck holding d_cosim stops at once, which is the same tree. So every converter deck (wake, ramp, sine,
-offset) now makes no vector before its transient: the transient is a `.tran` card that the control
-block starts with `run`, and the offset bench's search reads its constants (tstop, tclk, vrefn, the LSB
-and vdd/2) from voltage sources at its first stop. That cut the rate but did not end it: one ramp run
-at tt without `.csparam` faulted at the same place afterwards, in about fifty start-ups of decks
-without it, and the same deck cut short started cleanly five times under gdb and without it. So a
-vector made early is one trigger, not the cause, and the exact corruption was not traced further. Valgrind
+deck holding d_cosim stops at once, which is the same tree. So the wake, ramp and sine decks now make no
+vector before their transient: the transient is a `.tran` card that the control block starts with `run`.
+That cut the wake deck's rate but did not end the fault. One ramp run at tt faulted at the same place
+afterwards, and in a CI run on a clean clone the ramp at ff_hot and all eight offset runs at tt faulted,
+where the offset bench took its constants from voltage sources instead of `.csparam`. The same offset
+deck ran cleanly in eighteen development runs in other folders, and it faults again when its CI command
+is repeated by hand in the CI's folder, so whether a given deck faults follows the exact text and
+paths that ngspice reads, not chance. A vector made early is one trigger, not the cause. The offset
+bench is back on `.csparam`, the form that has run in every CI so far, and the exact corruption was not
+traced further. Valgrind
 on the cut wake deck (memcheck) reports no read of freed memory, but 647 reads of uninitialised memory
 from two places in ngspice's digital code models with the d_cosim instance in irreversible place 2,
 where the offset deck had shown none, so place 2 did not remove them. A crash would still fail its run and
