@@ -107,24 +107,25 @@ Benches
    * - ramp
      - 161
      - 4 corners and 250 MS/s at tt
-     - 43 to 50 min
-     - CI (wall time of each run, six at once)
+     - 49 min at tt with device bypass; 43 to 50 min before
+     - ramp at tt with bypass (2,918 s of wall time, loaded machine); before: CI of c351264
    * - wake
      - 58
      - 4 corners, and once more at ff_hot for the planted fault
-     - 16 to 18 min
-     - CI (wall time of each run)
+     - 17 min at tt with bypass and the calibration at full truncation control; 16 to 18 min before
+     - wake at tt (1,015 s of wall time, two runs at once); before: CI of c351264
    * - offset (eight slices, bench-driven search)
      - 69
      - 8 samples at 4 corners
      - 5.4 to 7.7 min
      - CI (wall time of each run); offset at tt, ``--samples 0``: 342 s of CPU. The first cut's ramp
        took 116 cycles
-   * - slice (one drawn slice, its own search and a bisection)
-     - 51 short transients
+   * - slice (one drawn slice, its settle cycles, search and thresholds in one transient)
+     - 147 a tap level
      - 8 samples at 2 levels at tt
-     - 0.6 to 1.8 min
-     - CI (signoff/comparator.toml, two at once)
+     - 150 to 195 s
+     - slice at tt, 8 samples (two at once); the slice's configuration took 24 minutes in the CI
+       run of fbb427c
    * - tap_lag (.ac of the string and 63 slices)
      -
      - 4 corners

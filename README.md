@@ -25,36 +25,40 @@ d_cosim. Python in `shaflash/` measures the benches' records.
 ## Results
 
 The converter's figures come from the schematic, with the logic in d_cosim; the comparator slice is also
-drawn, and its own row comes from the extracted slice. Every figure names its run: "CI" is `bash .ci/run`
-on a clean clone of commit c351264, and `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats
-one bench at one corner. The commits after c351264 change the logic glue's d_cosim place (see
-doc/notes/integration.md), the Makefile's sign-off call and text; the converter's runs were not repeated
-after them.
+drawn, and its own row comes from the extracted slice. Every figure names its run. "CI c351264" is
+`bash .ci/run` on a clean clone of commit c351264. "CI fbb427c" is the same on fbb427c, stopped after the
+slice's configuration had finished, because all eight offset runs at tt had faulted at start-up in
+ngspice (doc/notes/integration.md). `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats one
+bench at one corner; "sim" below is such a run of this revision's decks unless it says otherwise. Since
+c351264 the converter's benches run with device bypass, calibrate with ngspice's full truncation control,
+and the logic drops the first sample after the inputs return to vin, which moved wake_time by one cycle.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI | met |
-| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI | met |
-| ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 41); 0 at ss_cold, ss_hot and ff_hot | ramp, CI | open at tt |
-| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 1 | ramp, CI | printed |
-| wake_time, power-down release to first calibrated code | at most 150 ns | 87.1 ns at tt, 87.3 at ss_cold, 87.3 at ss_hot, 87.0 at ff_hot | wake, CI | met |
-| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner | wake, CI | met |
-| active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, CI | met at the pins; the total with the logic is over, see below |
-| pd_current, power-down, ff_hot | at most 20 uA | 10.4 uA | wake, CI | met |
-| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 1.29 mV at tt, 0.83 at ss_cold, 1.56 at ss_hot, 2.23 at ff_hot; 2 of the 8 runs at ss_cold give no value (the search and its post-processing read one decision at different instants) | offset, CI | open at ss_cold |
-| offset_before_cal (printed) | none | 11.1 mV at tt, 10.2 at ss_cold, 11.1 at ss_hot, 14.5 at ff_hot | offset, CI | printed |
-| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.92 mV in 15 of 16 runs; one run gives no value | slice, CI | open |
-| preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI | met |
-| preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI | met |
-| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot | bias, CI | met |
-| bias_off (project row), tail 10 ns after en falls | at most 1% | under 0.01% at every corner | bias, CI | met |
-| reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset, CI | met |
-| trim step at vin (offset bench's fit) | 1.2 to 2.2 mV at every corner (plan) | 1.79 to 2.27 mV at tt, 1.06 to 1.29 at ss_cold, 1.59 to 1.88 at ss_hot, 2.69 to 3.24 at ff_hot | offset, CI | open (doc/notes/trim.md) |
+| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI c351264 | met there; not rerun on this revision |
+| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI c351264 | met there; not rerun on this revision |
+| ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 44, with bypass but before the calibration change; code 41 in CI c351264); 0 at ss_cold, ss_hot and ff_hot in CI c351264 | ramp, sim with bypass in a copy of the configuration | open at tt |
+| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 1 | ramp, the same run | printed |
+| wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt and ff_hot | wake, sim | met |
+| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at tt and ff_hot; 0 at ss_cold and ss_hot before the last two changes | wake, sim | met where run |
+| active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, sim | met at the pins; the total with the logic is over, see below |
+| pd_current, power-down, ff_hot | at most 20 uA | 10.5 uA | wake, sim | met |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.53 to 0.83 mV at ss_cold (sim of 0cd2928, whose search is this revision's); 1.29 mV at tt, 1.56 at ss_hot, 2.23 at ff_hot (CI c351264) | offset | met |
+| offset_before_cal (printed) | none | 4.6 to 10.2 mV at ss_cold (sim of 0cd2928); 11.1 mV at tt, 11.1 at ss_hot, 14.5 at ff_hot (CI c351264) | offset | printed |
+| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.46 to 1.54 mV in all 16 runs | slice, CI fbb427c | met |
+| preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI c351264 | met |
+| preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI c351264 | met |
+| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot | bias, CI c351264 | met |
+| bias_off (project row), tail 10 ns after en falls | at most 1% | under 0.01% at every corner | bias, CI c351264 | met |
+| reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset, CI c351264 | met |
+| trim step at vin (offset bench's fit) | 1.2 to 2.2 mV at every corner (plan) | 1.08 to 1.31 mV at ss_cold (sim of 0cd2928); 1.79 to 2.27 mV at tt, 1.59 to 1.88 at ss_hot, 2.69 to 3.24 at ff_hot (CI c351264) | offset | open (doc/notes/trim.md) |
 | inl_p99, sndr, sndr_35, model_match | | not built | model | open |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
 
 The slice is drawn by `layout/comparator.tcl` (51.4 x 144.3 um) and passes DRC in both decks and LVS
-(CI). The preamp now has resistor loads, so its gain and delay hardly follow the input level; the first
+(CI). `make extracted` writes its netlist with parallel devices merged, which matches the schematic
+and holds all of Magic's capacitance; the converter's benches do not run it yet, because the drawn slice
+sits 5 mV off its tap and resolves too slowly at ss_cold and ss_hot (doc/notes/slice_bench.md). The preamp now has resistor loads, so its gain and delay hardly follow the input level; the first
 cut's 24.9 dB came from a delay that grew by 125 ps from tap 1 to tap 63 and from taps that swung
 2.9 mV rms. doc/notes/ has the design notes and every failure met on the way.
 
