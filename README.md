@@ -28,17 +28,18 @@ The converter's figures come from the schematic, with the logic in d_cosim; the 
 drawn, and its own row comes from the extracted slice. Every figure names its run. "CI c351264" is
 `bash .ci/run` on a clean clone of commit c351264. "CI fbb427c" is the same on fbb427c, stopped after the
 slice's configuration had finished, because all eight offset runs at tt had faulted at start-up in
-ngspice (doc/notes/integration.md). `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats one
+ngspice (doc/notes/integration.md). "CI 942e517" is the same on 942e517, whose figures are those that
+had come out when this revision was written; its offset runs at tt faulted at start-up again. `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats one
 bench at one corner; "sim" below is such a run of this revision's decks unless it says otherwise. Since
 c351264 the converter's benches run with device bypass, calibrate with ngspice's full truncation control,
 and the logic drops the first sample after the inputs return to vin, which moved wake_time by one cycle.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI c351264 | met there; not rerun on this revision |
-| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI c351264 | met there; not rerun on this revision |
-| ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 44, with bypass but before the calibration change; code 41 in CI c351264); 0 at ss_cold, ss_hot and ff_hot in CI c351264 | ramp, sim with bypass in a copy of the configuration | open at tt |
-| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 1 | ramp, the same run | printed |
+| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI 942e517 | met |
+| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI 942e517 | met |
+| ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 44); 0 at ss_cold and ss_hot; no value at ff_hot, where ngspice faulted at start-up (0 in CI c351264) | ramp, CI 942e517 | open at tt |
+| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 1 | ramp, CI 942e517 | printed |
 | wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt and ff_hot | wake, sim | met |
 | convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at tt and ff_hot; 0 at ss_cold and ss_hot before the last two changes | wake, sim | met where run |
 | active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, sim | met at the pins; the total with the logic is over, see below |

@@ -161,7 +161,9 @@ control throughout did not finish within the bench's 75 minutes. ngspice takes x
 a stopped transient resumes, so the wake, ramp and sine decks now run the wake-up and calibration with
 the full control and stop when valid rises, then set `xtrtol=7` and resume for the conversion. That
 costs the time of about 14 cycles in the ramp and the sine (their calibration's 20 cycles at 1.7
-times), and about 20 in the wake bench.
+times), and about 20 in the wake bench. It did not remove the missing code: the CI run on a clean clone
+of 942e517 still misses code 44 at tt, so the calibration's decisions are not its cause, and the
+conversion's own decisions near threshold at xtrtol=7 are the next suspect.
 
 ## Where the offset bench reads a decision
 
