@@ -190,3 +190,12 @@ row convert. The logic now drops that sample: converting_fall follows the return
 falling edge, so the first code counted is taken 7.5 ns after the switch, and valid rises one clock
 cycle later than before.
 
+## Device bypass in the offset bench
+
+In the CI run of 942e517, the first with device bypass, sample 1 of the offset bench at ss_hot gave no
+value: slice 9 decided 0 at +0.119 mV and 1 at -0.231 mV after calibration, 0.35 mV apart against the
+0.3 mV allowed for memory. The same two samples at ss_hot without bypass (`signoff sim` with the
+option taken out in a copy of the configuration) give 0.64 and 0.93 mV. An `option bypass=0` in the
+offset deck's control block before its transient made ngspice stop with a segmentation fault, like a
+vector made there, so the offset bench still runs with bypass and the row is on the pending list.
+
