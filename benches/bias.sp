@@ -1,6 +1,10 @@
 shaflash bias: start-up and power-down of the tail bias with the 63 preamps as its load
 .include bias_tails.sp
 
+* Device bypass leaves the tails' slow last drift unsolved, 0.3% low at ss_hot, which is
+* most of this bench's 0.5% window, so every device is evaluated at each step here.
+.option bypass=0
+
 .param ten=20n
 .param toff=420n
 .param tstop={toff+30n}

@@ -1,5 +1,9 @@
 shaflash offset: eight slices on their own inputs, each threshold found by a search on its vin, after calibration and again with cal_en low
 .include harness.sp
+
+* Device bypass moved thresholds by up to 0.13 mV and left decisions near threshold out of
+* order at ss_hot, so every device is evaluated at each step here.
+.option bypass=0
 .include offset_top.sp
 
 * The first wake calibrates. sel falls about 13.5 cycles after en, and the search then

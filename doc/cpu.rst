@@ -162,7 +162,10 @@ wake deck as it was crashed in 5 of 5 start-ups and the cut sine deck in 1 of 4;
 before the first analysis in the wake, ramp and sine decks, a ramp at tt crashed once in development,
 and a CI run on a clean clone of fbb427c lost the ramp at ff_hot and all eight offset runs at tt, whose
 deck then read its constants from sources; the offset bench is back on ``.csparam``
-(doc/notes/integration.md).
+(doc/notes/integration.md). The CI run of ceacda0 lost the ramp at tt, and no other run. The cut
+wake deck with a ``let`` before its transient crashed in its first start-up under ``signoff sim``,
+then passed the same point once under gdb (no address randomisation) and once by hand, so a crash cannot be
+reproduced on demand.
 
 CI
 --

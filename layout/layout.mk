@@ -30,3 +30,9 @@ build/layout/comparator.spice: build/layout/comparator.gds signoff/comparator.to
 
 build/layout/comparator.merged.spice: build/layout/comparator.spice tools/merge_extracted.py
 	$(PYTHON) tools/merge_extracted.py $< $@
+
+# Picture of the drawn slice for the docs, from the kit's KLayout layer colours
+.PHONY: layout-plot
+
+layout-plot: build/layout/comparator.gds
+	$(PYTHON) tools/plot_layout.py $< doc/plots/comparator_layout.png

@@ -46,7 +46,7 @@ and the logic drops the first sample after the inputs return to vin, which moved
 | pd_current, power-down, ff_hot | at most 20 uA | 10.5 uA | wake, CI 942e517 | met |
 | offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.44 to 0.83 mV at ss_cold, 0.80 to 1.56 at ss_hot in samples 2 to 6 (7 and 8 unfinished when this was written), sample 1 at ss_hot gives no value (a 0 above a 1 by 0.35 mV, 0.3 allowed), and every run at tt faulted at start-up in ngspice (CI 942e517); 1.29 mV at tt and 2.23 at ff_hot in CI c351264 | offset | open |
 | offset_before_cal (printed) | none | 4.6 to 10.2 mV at ss_cold (sim of 0cd2928); 11.1 mV at tt, 11.1 at ss_hot, 14.5 at ff_hot (CI c351264) | offset | printed |
-| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.46 to 1.54 mV in all 16 runs | slice, CI fbb427c | met |
+| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.07 to 0.57 mV in all 16 runs with the mirrored wiring (0.46 to 1.54 mV before it, CI fbb427c) | slice, `signoff run signoff/comparator.toml` on this revision's layout script | met |
 | preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI c351264 | met |
 | preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI c351264 | met |
 | bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot | bias, CI c351264 | met |
@@ -56,10 +56,12 @@ and the logic drops the first sample after the inputs return to vin, which moved
 | inl_p99, sndr, sndr_35, model_match | | not built | model | open |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
 
-The slice is drawn by `layout/comparator.tcl` (51.4 x 144.3 um) and passes DRC in both decks and LVS
-(CI). `make extracted` writes its netlist with parallel devices merged, which matches the schematic
-and holds all of Magic's capacitance; the converter's benches do not run it yet, because the drawn slice
-sits 5 mV off its tap and resolves too slowly at ss_cold and ss_hot (doc/notes/slice_bench.md). The preamp now has resistor loads, so its gain and delay hardly follow the input level; the first
+The slice is drawn by `layout/comparator.tcl` (54.9 x 150.8 um) and passes DRC in both decks and LVS.
+`make extracted` writes its netlist with parallel devices merged, which matches the schematic
+and holds all of Magic's capacitance. Its differential nets now run as mirrored pairs with vss shields,
+which took its threshold from 5 mV off the tap to within 0.3 mV and its memory to under 0.05 mV. The
+converter's benches do not run it yet, because its trim step is about 55% of the schematic's and it
+resolves too slowly at ss_cold and ss_hot (doc/notes/slice_bench.md). The preamp now has resistor loads, so its gain and delay hardly follow the input level; the first
 cut's 24.9 dB came from a delay that grew by 125 ps from tap 1 to tap 63 and from taps that swung
 2.9 mV rms. doc/notes/ has the design notes and every failure met on the way.
 

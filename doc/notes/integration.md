@@ -197,5 +197,12 @@ value: slice 9 decided 0 at +0.119 mV and 1 at -0.231 mV after calibration, 0.35
 0.3 mV allowed for memory. The same two samples at ss_hot without bypass (`signoff sim` with the
 option taken out in a copy of the configuration) give 0.64 and 0.93 mV. An `option bypass=0` in the
 offset deck's control block before its transient made ngspice stop with a segmentation fault, like a
-vector made there, so the offset bench still runs with bypass and the row is on the pending list.
+vector made there. The CI run of ceacda0 lost sample 3 at tt in the same way (slice 1 decided 0 at
++0.032 mV and 1 at -0.318 mV), and the bias bench read 0.55% at ss_hot against its 0.5%, because
+bypass left the tail's last drift unsolved.
+
+The option now stands as a `.option bypass=0` card in the offset and bias decks, which ngspice reads
+after the configuration's options. With it the offset bench gives 1.04 to 1.08 mV in samples 1 to 3 at
+tt and 0.64 and 0.93 mV in samples 1 and 2 at ss_hot (`signoff sim signoff/shaflash.toml offset
+--corner tt --samples 3`, and `--corner ss_hot --samples 2`), and the bias bench 0.21% at ss_hot.
 

@@ -14,10 +14,11 @@ on the left side of its ring.
 
 Wiring follows one pattern everywhere. Source, drain and bulk strips drop on metal1 to metal2
 tracks in the channel below their row, and gate contacts rise to tracks in the channel above. A
-channel holds one track for every net that the rows on either side need, so no two nets share a
-track. Metal3 trunks at both sides of the core join the tracks of one net, and vdd and vss have a
-trunk on each side. The ports are labelled on the top end of their trunks, in the order of
-`.subckt comparator`.
+channel holds the gate tracks of the row below it under the drain tracks of the row above, and no
+two nets share a track, with one exception described below. Metal3 trunks at both sides of the
+core join the tracks of one net, and vdd and vss have trunks on each side. The clocks, dout and qb
+join theirs over the core instead. The ports are labelled
+on the top end of their trunks, in the order of `.subckt comparator`.
 
 The rows, from the bottom:
 
@@ -26,12 +27,12 @@ The rows, from the bottom:
 | 1 | switch NMOS, three nfet_01v8_lvt W=8 |
 | 2 | switch PMOS, three pfet_01v8 W=2 |
 | 3 | preamp pair between the two halves of its tail (pfet_01v8 W=4.5 L=0.5, five fingers each) |
-| 4 | preamp loads: res_high_po w=0.69 l=21 twice, with the diode NMOS outside them |
+| 4 | preamp loads: res_high_po w=0.69 l=21 twice, with the diode NMOS outside them (outp side on the left) |
 | 5 | latch NMOS: cross pair, resets, clock inverter and the NOR latch |
 | 6 | iso switches, the trim line inverters' NMOS (W=3) and the cal inverter's NMOS |
 | 7 | latch PMOS: head switch on the axis, input pair, cross pair, NOR latch, kickback capacitors, base loads at the ends |
 | 8 | trim line inverters' PMOS, the clock inverter's PMOS and the cal inverter's PMOS |
-| 9 to 12 | trim units, 17 a row |
+| 9 to 12 | trim units, 9, 8, 8 and 8 on each node |
 
 The preamp pair is one 18-finger pfet_01v8_lvt of W=4 L=0.5. The two fingers of one side share a
 drain, and the eight finger pairs run ABBA ABBA (A is the device on inp), so both sides have the same
@@ -45,33 +46,65 @@ next to the NOR latch, and the base loads xpc_n and xpc_p (pfet_01v8_hvt W=2 L=1
 channel on vdd) at the two ends. The cal inverter's PMOS (W=0.84) stands at the right end of row 8,
 because between two W=2 devices its lower n-well leaves a notch narrower than the n-well spacing.
 
-Every trim unit is the same generated cell (nfet_01v8 W=0.84 L=0.15, body on vss). The units
-alternate between dn and dp along the rows, 33 on each node. The table `trim_bank` at the top of the
-script lists node, line and unit count for each group as in `circuits/latch.sp`, including the cal
-unit on calb, the fixed unit on vss and the two dummies on vdd, and `trim_unit` gives the unit's
-device and size. A change in the schematic's trim bank is made in those lines only, since the rows,
-tracks and trunks follow from them. At 17 units a row the bank is about as wide as the preamp row,
-and the four rows take less area than three rows of 22.
+Every trim unit is the same generated cell (nfet_01v8 W=0.84 L=0.15, body on vss). The dn units
+fill the left half of each trim row and their dp twins the right half, in mirror order, 33 on each
+node. The table `trim_bank` at the top of the script lists node, line and unit count for each group
+as in `circuits/latch.sp`, including the cal unit on calb, the fixed unit on vss and the two dummies
+on vdd, and `trim_unit` gives the unit's device and size. A change in the schematic's trim bank is
+made in those lines only, since the rows, tracks and trunks follow from them.
 
 Magic flattens the slice before it writes the GDS. The overlapping rings of neighbouring devices
 are separate subcells before that, and Magic then draws two contact arrays that do not line up.
+
+## Differential wiring
+
+A few femtofarads of unbalanced coupling from a clock, or from a node that carries the last
+decision, move the slice's threshold by millivolts (see `doc/notes/slice_bench.md`). The
+differential nets are therefore drawn as mirror pairs: outp/outn, inp/inn, dn/dp and ln/lp, with
+the first net of each pair on the left. The script orders the tracks of every channel by these
+rules:
+
+- When the stubs of the two nets of a pair lie on opposite halves of the core, the pair takes one
+  track height, the left net from its trunk to the axis and the right net from the axis to its
+  trunk. Both halves then have the same neighbours along the same length.
+- A pair whose stubs overlap (the preamp drains, the cross-coupled gates) takes two neighbouring
+  tracks with a vss track on the outer side of each. Each net's track is drawn out to the mirror
+  image of its twin's far end, so both carry the same length of wire.
+- A differential track lies next to a supply track, its own twin or another symmetric pair of the
+  same block (preamp or latch) only. Anywhere else the script puts a vss shield track in between.
+  dout never lies next to clk, clkb or qb either.
+- dn and dp keep an empty track pitch to every neighbour, because their capacitance sets the trim
+  step.
+- The differential pairs take the outer edges of a channel, next to their own row, and the nets that
+  switch every cycle meet in the middle.
+
+The trunks are mirrored as well. dn and dp are innermost on their sides with an empty position next
+to them, then ln and lp, a vss trunk, outp and outn, inp and inn and another vss trunk. Both sides
+start at the same distance from the axis. clk and clkb have no trunk at the side, where the tracks of
+one twin only would cross it. Each clock has two metal3 trunks over the core, at 0.35 um (clkb) and
+1.05 um (clk) either side of the axis, so that a track crossing a clock crosses it on both halves.
+dout and qb also join their tracks over the core, midway between their outermost drains, which
+keeps them short. The ports clk and dout are therefore labelled over the core, on the top end of
+one of their trunks there.
 
 ## Spacing
 
 The metal2 tracks are at a 0.5 um pitch, which leaves 0.18 um between the 0.32 um via landings of
 neighbouring tracks. The metal3 trunks are 0.4 um wide at a 0.7 um pitch, which leaves the metal3
 minimum spacing of 0.3 um. A channel starts 0.4 um from the ring of the row beside it, and the first
-trunk stands 0.8 um outside the outermost strip of the core. All four values sit in the script next
-to `axis`.
+trunk stands 0.8 um outside the outermost strip of the core on its wider side, at the same distance
+on the other. All four values sit in the script next to `axis`. A net that ends the gate tracks of
+a channel and also starts its drain tracks keeps one track, since two via2 landings of one net at
+one pitch leave a metal2 notch narrower than 0.14 um.
 
 ## Size and extraction
 
-The slice measures 51.4 x 144.3 um (7,413 um2 as signoff reports it). Most of the height is in
-the channels, which give every net its own track, and most of the width outside the widest row is in
-the 35 trunks.
+The slice measures 54.9 x 150.8 um (8,282 um2 as signoff reports it). Most of the height is in
+the channels, which give every net its own track and add the vss shields and the empty pitches
+around dn and dp, and most of the width outside the widest row is in the 35 trunks at the sides.
 
 `signoff extract signoff/comparator.toml comparator` gives a flat netlist of 146 devices: 144
-MOSFETs and two res_high_po_0p69, with 316 parasitic capacitors. The trim units are not merged, so
+MOSFETs and two res_high_po_0p69, with 318 parasitic capacitors. The trim units are not merged, so
 the bank alone is 66 MOSFETs, and the preamp pair counts as its 18 fingers.
 
 | Device | Count |
@@ -85,18 +118,22 @@ the bank alone is 66 MOSFETs, and the preamp pair counts as its 18 fingers.
 
 ## Status
 
-`signoff run signoff/comparator.toml --only drc,lvs` on this revision of the script:
+`signoff run signoff/comparator.toml -j 2` on this revision of the script ends SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | drc | pass, no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | pass, 68 devices and 16 ports match |
+| pex | pass |
+| spec | pass, slice_offset_after_cal 0.57 mV worst over 8 samples at each tap (tt) |
+| faults | pass, `tests/faults/trim_unit_on_wrong_line.patch` still fails LVS |
 
-Adding pex to `--only` passes as well. The slice bench behind the row slice_offset_after_cal is not
-part of this check.
+lock, lef, rebuilt and goals do not apply to the slice. The slice's figures at the other corners are
+in `doc/notes/slice_bench.md`.
 
 The figure `doc/plots/comparator_layout.png` shows `build/layout/comparator.gds` from
-`make -f layout/layout.mk layout` at this revision.
+`make -f layout/layout.mk layout`, drawn with the kit's KLayout colours by `make layout-plot`
+(`tools/plot_layout.py`).
 
 ## Problems met while drawing
 
@@ -107,6 +144,8 @@ The figure `doc/plots/comparator_layout.png` shows `build/layout/comparator.gds`
 | LVS: five pfet_01v8_lvt in the layout against four | the pair's dummies had their gates on vdd, so they were not shorted | dummies have every terminal on tail |
 | met3.6 on the trunk of a net with one track | a trunk of one via is 0.4 um long | trunks are at least 0.8 um long |
 | Magic crashed after the flatten | `cellname delete` of the unflattened cell | the unflattened cell is left in memory |
+| slice bench: threshold +5.0 mV at tt without mismatch, memory up to 0.57 mV, half the schematic's trim step, no value at ss_cold and ss_hot | clock couplings on one twin only, latch trunks beside the preamp trunks, dn and dp tracks side by side across the trim bank, a long dout trunk between clkb and qb (`doc/notes/slice_bench.md`) | the differential wiring above; the step and the ss corners are not yet where the schematic is |
+| met2.2 at the clkb trunk after the tracks were reordered | clkb ended the gate tracks of channel 7 and began its drain tracks, and two via2 landings of one net one pitch apart left a notch | such a net keeps one track |
 
 ## Extracted netlist
 
@@ -130,12 +169,12 @@ loads tail with its junctions as drawn, and LVS drops it.
 
 | Netlist | MOSFETs | Resistors | Capacitors |
 |---|---|---|---|
-| flat extraction | 144 | 2 | 316 |
-| merged | 67 | 2 | 316 |
+| flat extraction | 144 | 2 | 318 |
+| merged | 67 | 2 | 318 |
 | schematic | 66 instances | 2 | 0 |
 
 The merged netlist has one instance more than the schematic, the pair's dummies. It holds all of
-Magic's 774.2 fF. With the merged netlist named as the slice's `extracted`, the slice's configuration
+Magic's 835.0 fF. With the merged netlist named as the slice's `extracted`, the slice's configuration
 passes lvs (68 devices and 16 ports) and pex (the netlist matches the schematic and holds at least
 half of Magic's capacitance). The pex check does fail when one trim group is moved to the other
 node, or when the capacitors are cut to 40%.
@@ -166,8 +205,9 @@ nodes have risen when the decision forms.
 
 ### Simulation time
 
-The wake bench was cut short and run at tt with no mismatch, on one thread with signoff's start-up
-file. The machine carried other work, so times can be off by about 10%.
+The figures in this section were taken on the earlier wiring (316 capacitors, 774.2 fF) and have
+not been repeated on the mirrored one. The wake bench was cut short and run at tt with no mismatch,
+on one thread with signoff's start-up file. The machine carried other work, so times can be off by about 10%.
 
 | Slice | Stop | Transient analysis time | Transient iterations | Accepted timepoints | Memory |
 |---|---|---|---|---|---|
@@ -185,4 +225,10 @@ both time and memory, while the merged and the flat netlist give the same wavefo
 
 The extracted slice couples vin into the taps more strongly than the schematic. In tap_lag at tt the
 coupling per slice rises from 5.5 to 10.1 fF, and the estimated swing of tap 32 from 0.88 to
-1.44 mV rms, against the 1.5 mV of the row tap_swing.
+1.44 mV rms, against the 1.5 mV of the row tap_swing. With the mirrored wiring the coupling is 11.5 fF and the estimated
+swing 1.67 mV rms, over the row (`signoff sim signoff/shaflash.toml tap_lag --corner tt` in a copy of
+the configuration with the slice's cell, its layout and the merged netlist as its extracted key, and
+the decks' include of the schematic slice taken out). Most of the rise is wiring between the two
+sides of the input pair. The extracted netlist holds 2.3 fF from inp to inn and 2.0 fF from inp to
+tap, with almost nothing from vin to inn, because a differential track may run beside its own twin
+under the present wiring rule. The input nets need a vss shield between the twins as well.

@@ -20,6 +20,8 @@ At wake-up a boost pulse (en and not en delayed by an RC, 12.5 ns at tt) switche
 
 The bias bench (`benches/bias.sp`, rows bias_settle and bias_off) loads vbp with the 63 real preamps on their own taps and the 0.2 pF column wire, and reads the tail device current of preamps 1 and 63. The first three lines below are from the bias bench in the CI run of c351264; the boost pulse was read by a probe copy of the same bench at each corner, made while the tail was still 46 um (the pulse does not depend on it).
 
+The bench evaluates every device at each step (`.option bypass=0` in its deck), while the converter's benches run with device bypass. With bypass the tail's slow last drift goes unsolved. In the CI run of ceacda0 the settled tail at ss_hot read 52.06 uA instead of 52.21 uA and the error 0.55% against the row's 0.5%, which failed the run. The same bench without bypass gives 0.21% again (`signoff sim signoff/shaflash.toml bias --corner ss_hot`, before and after the option). In the converter's benches, which keep bypass, the simulated tail current carries the same error of about 0.3%, small against its spread over the corners.
+
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Tail current, settled (uA) | 53.2 | 47.5 | 52.2 | 59.3 |
