@@ -82,7 +82,8 @@ calibration and its 21 codes were compared with the first row's.
 
 Device bypass lets ngspice skip a device whose terminal voltages moved less than its tolerances since
 the last evaluation. It cuts the load time by a quarter for the same iterations and points, and it is
-now set for every bench of the converter. The looser tolerances break the calibration's decisions,
+set for the converter's benches except the offset and bias benches, which turn it off with a
+``.option bypass=0`` card, because it moved a threshold by 0.13 mV and a settled tail by 0.3%. The looser tolerances break the calibration's decisions,
 and gear integration takes more steps. The offset bench at tt with mismatch off, run with and without
 bypass at the same time (``signoff sim`` with the configuration's options edited in a copy), gives
 thresholds within 0.13 mV of each other (0.64 to 0.73 mV with bypass, 0.67 to 0.76 mV without), the
@@ -117,9 +118,11 @@ Benches
    * - offset (eight slices, bench-driven search)
      - 69
      - 8 samples at 4 corners
-     - 5.4 to 7.7 min
-     - CI (wall time of each run); offset at tt, ``--samples 0``: 342 s of CPU. The first cut's ramp
-       took 116 cycles
+     - 5.4 to 7.7 min with bypass; 8.4 to 12.1 min without, on a machine carrying nine runs on
+       eight cores
+     - CI of 942e517 (wall time of each run); without bypass: offset at tt, ss_hot and ff_hot, 8
+       samples each, sim of 1576e10; offset at tt, ``--samples 0``: 342 s of CPU with bypass, 438 s
+       without. The first cut's ramp took 116 cycles
    * - slice (one drawn slice, its settle cycles, search and thresholds in one transient)
      - 147 a tap level
      - 8 samples at 2 levels at tt
@@ -170,7 +173,11 @@ reproduced on demand.
 CI
 --
 
-``bash .ci/run`` on a clean clone, with an empty HOME, took 99 minutes of wall time and 594 CPU-minutes,
+The CI run of ceacda0 took 6,356 s (106 minutes): the converter's spec 5,042 s and its planted fault
+1,246 s with six jobs, and the slice's configuration 1,536 s beside it with two. With the offset bench
+now evaluating every device, about 5 minutes more are expected.
+
+Earlier, ``bash .ci/run`` on a clean clone of c351264, with an empty HOME, took 99 minutes of wall time and 594 CPU-minutes,
 of which the converter's sign-off took 5,845 s with six jobs and the slice's configuration ran beside it
 with two (13 minutes). The machine also carried about 40 CPU-minutes of the crossed-corner runs and a
 valgrind run during that time. The 45-minute budget is not met, and ci_time stays in

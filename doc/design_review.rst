@@ -166,8 +166,11 @@ Review of the first cut
      - high
      - The cause is numerical: with ``xtrtol = 7`` ngspice's truncation control lets a latch's decision
        within a few mV of threshold come out either way (doc/notes/integration.md). The offset bench
-       runs with the full control and finds each threshold by a search that re-checks it.
-     - offset_after_cal at every corner, which fails a slice whose decisions are not monotonic.
+       runs with the full control and finds each threshold by a search that re-checks it. The ramp's
+       missing code at tt is the same error in conversion, gone from xtrtol=4 on in a segment of the
+       ramp, which CI's time cannot yet take.
+     - offset_after_cal at every corner, which fails a slice whose decisions are not monotonic; the
+       ramp segment runs at four truncation settings (doc/notes/integration.md) and ramp_codes.
    * - 18
      - ``make test`` stopped with "No module named pytest" until requirements.txt was installed.
      - medium
@@ -184,6 +187,8 @@ Review of the first cut
      - The offset bench now finds each threshold by a bench-driven search (69 cycles against 116).
        Device bypass takes a quarter off the load time with the same trims and codes; looser
        tolerances were not taken, because they move the calibration's decisions (doc/cpu.rst). The
+       offset and bias benches evaluate every device at each step, since bypass moved a threshold by
+       0.13 mV and a settled tail current by 0.3%. The
        start-up fault lies in ngspice's command-completion tree; a vector made before the first analysis
        set it off in most wake start-ups, no deck makes one now, and about one start-up in fifty still
        faults (doc/notes/integration.md).

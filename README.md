@@ -38,13 +38,13 @@ and the logic drops the first sample after the inputs return to vin, which moved
 |---|---|---|---|---|
 | sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI 942e517 | met |
 | tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI 942e517 | met |
-| ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 44); 0 at ss_cold and ss_hot; no value at ff_hot, where ngspice faulted at start-up (0 in CI c351264) | ramp, CI 942e517 | open at tt |
+| ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 44); 0 at ss_cold and ss_hot; no value at ff_hot, where ngspice faulted at start-up (0 in CI c351264). The tt miss is numerical: with the conversion at xtrtol=4 a segment of the ramp gives every code (doc/notes/integration.md) | ramp, CI 942e517; segment: sim | open at tt |
 | ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 1 | ramp, CI 942e517 | printed |
 | wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt, 92.3 at ss_cold, 92.2 at ss_hot, 92.0 at ff_hot | wake, CI 942e517 | met |
 | convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner | wake, CI 942e517 | met |
 | active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, CI 942e517 | met at the pins; the total with the logic is over, see below |
 | pd_current, power-down, ff_hot | at most 20 uA | 10.5 uA | wake, CI 942e517 | met |
-| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.44 to 0.83 mV at ss_cold, 0.80 to 1.56 at ss_hot in samples 2 to 6 (7 and 8 unfinished when this was written), sample 1 at ss_hot gives no value (a 0 above a 1 by 0.35 mV, 0.3 allowed), and every run at tt faulted at start-up in ngspice (CI 942e517); 1.29 mV at tt and 2.23 at ff_hot in CI c351264 | offset | open |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.91 to 1.29 mV at tt, 0.64 to 1.56 at ss_hot, 1.31 to 2.23 at ff_hot, all 8 samples at each (sim of 1576e10, every device evaluated at each step); 0.44 to 0.83 mV at ss_cold (CI 942e517, with device bypass) | offset | met |
 | offset_before_cal (printed) | none | 4.6 to 10.2 mV at ss_cold (sim of 0cd2928); 11.1 mV at tt, 11.1 at ss_hot, 14.5 at ff_hot (CI c351264) | offset | printed |
 | slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.07 to 0.57 mV in all 16 runs with the mirrored wiring (0.46 to 1.54 mV before it, CI fbb427c) | slice, `signoff run signoff/comparator.toml` on this revision's layout script | met |
 | preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI c351264 | met |

@@ -165,6 +165,28 @@ times), and about 20 in the wake bench. It did not remove the missing code: the 
 of 942e517 still misses code 44 at tt, so the calibration's decisions are not its cause, and the
 conversion's own decisions near threshold at xtrtol=7 are the next suspect.
 
+## Missing code at tt
+
+The conversion's decisions near threshold at xtrtol=7 are the cause. A copy of the ramp deck that
+runs the same ramp from 38 to 48 LSB above vrefn, with the same phase against the clock, the same
+wake-up and the calibration at full control, was run with four settings for the conversion
+(`signoff sim signoff/shaflash.toml ramp --corner tt` in copies of the project, one setting each):
+
+| Conversion | Codes 39 to 47, samples each | Timepoints in 27 cycles of conversion |
+|---|---|---|
+| xtrtol=7, as the bench runs | 2 2 1 2 3 2 0 2 2 (code 44 missing, as in CI) | 2,542 |
+| xtrtol=4 | 2 in every code | 3,098 |
+| xtrtol=2 | 2 in every code | 3,818 |
+| full truncation control | 2 in every code | 4,786 |
+
+At xtrtol=7 the thresholds of codes 40 to 45 move by a quarter LSB or more, which with the ramp's
+half-LSB step drops code 44 and doubles up code 42. From xtrtol=4 on every code gets its two samples,
+as it should without mismatch. xtrtol=4 costs 22% more timepoints in conversion, which would take
+each ramp from about 49 to about 58 minutes at tt. Five ramp runs in CI would then add about 45
+CPU-minutes, and CI ran 106 minutes in the run of ceacda0 against its hard limit of 120, so the
+ramp keeps xtrtol=7 until the converter's CPU per cycle comes down. The row ramp_codes stays on the
+pending list with this cause.
+
 ## Where the offset bench reads a decision
 
 In the CI run of c351264 two of the eight offset runs at ss_cold gave no value, because the search in
