@@ -147,6 +147,7 @@ set local_trunks {dout {} qb {} clkb {-0.35 0.35} clk {-1.05 1.05}}
 set pairs {outp outn preamp inp inn preamp dn dp latch ln lp latch}
 set singles {head latch}
 set switching {clk clkb dout qb sd sb}
+set input_sides {{vin inp} {tap inn}}
 set ports {vin tap sel selb clk trim4 trim3 trim2 trim1 trim0 cal iso vbp dout vdd vss}
 
 # drawing helpers, in um
@@ -252,12 +253,27 @@ proc is_pair {first second} {
     return 0
 }
 
+# The two sides of the input must not couple, since vin reaches the tap through any capacitance
+# between them. vin and inp therefore never lie next to tap or inn, not even as twins.
+proc input_side {nets} {
+    global input_sides
+    foreach side {0 1} {
+        foreach net $nets {
+            if {$net in [lindex $input_sides $side]} { return $side }
+        }
+    }
+    return {}
+}
+
 # A differential net may only lie next to a supply, its own twin, or a symmetric slot of the
 # same block. Anything else couples into one side only.
 proc needs_shield {first second} {
     lassign $first kind_a group_a nets_a
     lassign $second kind_b group_b nets_b
     if {$kind_a in {supply shield} || $kind_b in {supply shield}} { return 0 }
+    set side_a [input_side $nets_a]
+    set side_b [input_side $nets_b]
+    if {$side_a ne {} && $side_b ne {} && $side_a ne $side_b} { return 1 }
     set sensitive {shared member single}
     set a [expr {$kind_a in $sensitive}]
     set b [expr {$kind_b in $sensitive}]

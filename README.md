@@ -29,7 +29,9 @@ drawn, and its own row comes from the extracted slice. Every figure names its ru
 `bash .ci/run` on a clean clone of commit c351264. "CI fbb427c" is the same on fbb427c, stopped after the
 slice's configuration had finished, because all eight offset runs at tt had faulted at start-up in
 ngspice (doc/notes/integration.md). "CI 942e517" is the same on 942e517, whose figures are those that
-had come out when this revision was written; its offset runs at tt faulted at start-up again. `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats one
+had come out when that revision was written; its offset runs at tt faulted at start-up again. The CI
+run of ceacda0 failed on the bias bench at ss_hot (0.55% against 0.5%, from device bypass), which the
+offset and bias benches now turn off. `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats one
 bench at one corner; "sim" below is such a run of this revision's decks unless it says otherwise. Since
 c351264 the converter's benches run with device bypass, calibrate with ngspice's full truncation control,
 and the logic drops the first sample after the inputs return to vin, which moved wake_time by one cycle.
@@ -44,22 +46,23 @@ and the logic drops the first sample after the inputs return to vin, which moved
 | convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner | wake, CI 942e517 | met |
 | active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, CI 942e517 | met at the pins; the total with the logic is over, see below |
 | pd_current, power-down, ff_hot | at most 20 uA | 10.5 uA | wake, CI 942e517 | met |
-| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.91 to 1.29 mV at tt, 0.64 to 1.56 at ss_hot, 1.31 to 2.23 at ff_hot, all 8 samples at each (sim of 1576e10, every device evaluated at each step); 0.44 to 0.83 mV at ss_cold (CI 942e517, with device bypass) | offset | met |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.91 to 1.29 mV at tt, 0.64 to 1.56 at ss_hot, 1.31 to 2.23 at ff_hot, 0.39 to 0.83 at ss_cold, all 8 samples at each corner (sim of 1576e10, every device evaluated at each step) | offset | met |
 | offset_before_cal (printed) | none | 4.6 to 10.2 mV at ss_cold (sim of 0cd2928); 11.1 mV at tt, 11.1 at ss_hot, 14.5 at ff_hot (CI c351264) | offset | printed |
-| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.07 to 0.57 mV in all 16 runs with the mirrored wiring (0.46 to 1.54 mV before it, CI fbb427c) | slice, `signoff run signoff/comparator.toml` on this revision's layout script | met |
+| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.09 to 0.84 mV in all 16 runs with the mirrored wiring and the shielded input (0.46 to 1.54 mV with the first wiring, CI fbb427c) | slice, `signoff run signoff/comparator.toml` on this revision's layout script | met |
 | preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI c351264 | met |
 | preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI c351264 | met |
-| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot | bias, CI c351264 | met |
+| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot (CI c351264); 0.21% at ss_hot again with the bench's own `.option bypass=0` (sim of 1576e10), 0.55% with bypass (CI ceacda0) | bias | met |
 | bias_off (project row), tail 10 ns after en falls | at most 1% | under 0.01% at every corner | bias, CI c351264 | met |
 | reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset, CI c351264 | met |
 | trim step at vin (offset bench's fit) | 1.2 to 2.2 mV at every corner (plan) | 1.08 to 1.31 mV at ss_cold (sim of 0cd2928); 1.79 to 2.27 mV at tt, 1.59 to 1.88 at ss_hot, 2.69 to 3.24 at ff_hot (CI c351264) | offset | open (doc/notes/trim.md) |
 | inl_p99, sndr, sndr_35, model_match | | not built | model | open |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
 
-The slice is drawn by `layout/comparator.tcl` (54.9 x 150.8 um) and passes DRC in both decks and LVS.
+The slice is drawn by `layout/comparator.tcl` (54.9 x 153.3 um) and passes DRC in both decks and LVS.
 `make extracted` writes its netlist with parallel devices merged, which matches the schematic
 and holds all of Magic's capacitance. Its differential nets now run as mirrored pairs with vss shields,
-which took its threshold from 5 mV off the tap to within 0.3 mV and its memory to under 0.05 mV. The
+which took its threshold from 5 mV off the tap to within 0.3 mV and its memory to under 0.05 mV, and
+the two sides of its input are kept apart by a vss track. The
 converter's benches do not run it yet, because its trim step is about 55% of the schematic's and it
 resolves too slowly at ss_cold and ss_hot (doc/notes/slice_bench.md). The preamp now has resistor loads, so its gain and delay hardly follow the input level; the first
 cut's 24.9 dB came from a delay that grew by 125 ps from tap 1 to tap 63 and from taps that swung

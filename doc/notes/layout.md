@@ -73,6 +73,11 @@ rules:
 - A differential track lies next to a supply track, its own twin or another symmetric pair of the
   same block (preamp or latch) only. Anywhere else the script puts a vss shield track in between.
   dout never lies next to clk, clkb or qb either.
+- The two sides of the input are the exception to the twin rule. Any capacitance between them
+  carries vin straight into the tap, so vin and inp never lie next to tap or inn, and inp and inn
+  get a vss track between them although they are twins. The list `input_sides` in the script
+  names the two sides. The same holds for the trunks, which keep inp and vin on the left and inn
+  and tap on the right.
 - dn and dp keep an empty track pitch to every neighbour, because their capacitance sets the trim
   step.
 - The differential pairs take the outer edges of a channel, next to their own row, and the nets that
@@ -99,7 +104,7 @@ one pitch leave a metal2 notch narrower than 0.14 um.
 
 ## Size and extraction
 
-The slice measures 54.9 x 150.8 um (8,282 um2 as signoff reports it). Most of the height is in
+The slice measures 54.9 x 153.3 um (8,420 um2 as signoff reports it). Most of the height is in
 the channels, which give every net its own track and add the vss shields and the empty pitches
 around dn and dp, and most of the width outside the widest row is in the 35 trunks at the sides.
 
@@ -125,7 +130,7 @@ the bank alone is 66 MOSFETs, and the preamp pair counts as its 18 fingers.
 | drc | pass, no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | pass, 68 devices and 16 ports match |
 | pex | pass |
-| spec | pass, slice_offset_after_cal 0.57 mV worst over 8 samples at each tap (tt) |
+| spec | pass, slice_offset_after_cal 0.84 mV worst over 8 samples at each tap (tt) |
 | faults | pass, `tests/faults/trim_unit_on_wrong_line.patch` still fails LVS |
 
 lock, lef, rebuilt and goals do not apply to the slice. The slice's figures at the other corners are
@@ -146,6 +151,27 @@ The figure `doc/plots/comparator_layout.png` shows `build/layout/comparator.gds`
 | Magic crashed after the flatten | `cellname delete` of the unflattened cell | the unflattened cell is left in memory |
 | slice bench: threshold +5.0 mV at tt without mismatch, memory up to 0.57 mV, half the schematic's trim step, no value at ss_cold and ss_hot | clock couplings on one twin only, latch trunks beside the preamp trunks, dn and dp tracks side by side across the trim bank, a long dout trunk between clkb and qb (`doc/notes/slice_bench.md`) | the differential wiring above; the step and the ss corners are not yet where the schematic is |
 | met2.2 at the clkb trunk after the tracks were reordered | clkb ended the gate tracks of channel 7 and began its drain tracks, and two via2 landings of one net one pitch apart left a notch | such a net keeps one track |
+| 2.3 fF from inp to inn and 2.0 fF from inp to tap in the extracted slice, which carry vin into the tap | the twin rule put inp and inn on neighbouring tracks, 0.18 um apart, in channels 0, 1 and 3 | the input rule above. See the table below for the capacitances |
+
+The capacitances between the two sides of the input were summed over every extracted capacitor
+between the two nets in `build/layout/comparator.merged.spice`, made by `make -f layout/layout.mk
+layout extracted` before and after the input rule:
+
+| Nets | Twins side by side | vss track between the sides |
+|---|---|---|
+| inp, inn | 2.32 fF | 1.01 fF |
+| inp, tap | 1.98 fF | 1.98 fF |
+| vin, tap | 0.02 fF | 0.02 fF |
+| vin, inn | 0.00 fF | 0.00 fF |
+
+What is left does not depend on which tracks lie side by side. The switch between inp and tap has
+source and drain strips of li and metal1 next to each other along its full width. Extracted on its
+own by Magic (`extract all` and `ext2spice cthresh 0` on the generated cell), the W=8 NMOS has
+1.32 fF between them and the W=2 PMOS 0.33 fF. The generated preamp pair, extracted the same way,
+has 0.06 fF between neighbouring gates, or 0.25 fF over its four boundaries between an inp and an
+inn finger. Most of the rest of inp to inn is where the eight gate stubs of inn cross the inp track
+in channel 3. Magic's overlap and fringe values for metal1 under metal2 give about 0.07 fF for
+each such crossing.
 
 ## Extracted netlist
 
@@ -174,7 +200,7 @@ loads tail with its junctions as drawn, and LVS drops it.
 | schematic | 66 instances | 2 | 0 |
 
 The merged netlist has one instance more than the schematic, the pair's dummies. It holds all of
-Magic's 835.0 fF. With the merged netlist named as the slice's `extracted`, the slice's configuration
+Magic's 854.5 fF. With the merged netlist named as the slice's `extracted`, the slice's configuration
 passes lvs (68 devices and 16 ports) and pex (the netlist matches the schematic and holds at least
 half of Magic's capacitance). The pex check does fail when one trim group is moved to the other
 node, or when the capacitors are cut to 40%.
@@ -230,5 +256,7 @@ swing 1.67 mV rms, over the row (`signoff sim signoff/shaflash.toml tap_lag --co
 the configuration with the slice's cell, its layout and the merged netlist as its extracted key, and
 the decks' include of the schematic slice taken out). Most of the rise is wiring between the two
 sides of the input pair. The extracted netlist holds 2.3 fF from inp to inn and 2.0 fF from inp to
-tap, with almost nothing from vin to inn, because a differential track may run beside its own twin
-under the present wiring rule. The input nets need a vss shield between the twins as well.
+tap, with almost nothing from vin to inn, because a differential track could run beside its own
+twin. With the vss track between the two sides of the input (above) the same run gives 10.2 fF and
+1.50 mV rms, right at the row. Most of what is left of inp to tap lies inside the input switch's own
+source and drain strips, so the next step is in the switch devices, not in the wiring.

@@ -35,8 +35,8 @@ Extracted slice at tt:
 |---|---|---|---|---|---|
 | no mismatch | 0.108 V | 0.29 (midpoint 0.25) | 0.29 (midpoint 0.25), code 0 | -0.04 | 1.00 |
 | no mismatch | 0.604 V | 0.32 (midpoint 0.28) | 0.32 (midpoint 0.28), code 0 | -0.04 | 1.04 |
-| 8 samples | 0.108 V | 0.34 to 6.18 | 0.07 to 0.57, codes -6 to 5 | -0.04 to -0.01 | 0.96 to 1.15 |
-| 8 samples | 0.604 V | 0.22 to 6.22 | 0.10 to 0.37, codes -6 to 5 | -0.04 to -0.01 | 0.96 to 1.19 |
+| 8 samples | 0.108 V | 0.67 to 8.51 | 0.09 to 0.72, codes -6 to 9 | -0.04 to -0.01 | 0.92 to 1.32 |
+| 8 samples | 0.604 V | 0.58 to 8.54 | 0.10 to 0.84, codes -6 to 9 | -0.04 | 0.96 to 1.35 |
 | schematic, no mismatch | 0.108 V | 0.48 | 0.48, code 0 | -0.01 | 1.82 |
 | schematic, no mismatch | 0.604 V | 0.52 | 0.52, code 0 | -0.04 | 1.89 |
 
@@ -51,7 +51,12 @@ extracted slice now sits within 0.25 mV of the schematic and needs no trim. Its 
 55% of the schematic's at the same code, so the trim covers about 16 mV each way. A tap level takes 46 trials in 93 cycles when the search ends on code 0, 150 to
 165 s of CPU at tt on this shared machine. The first run read one undecided dout at 0.108 V and
 none at 0.604 V, and the sampled runs 0 to 3 a run. The sign-off run ended SIGNOFF PASS, with the
-row slice_offset_after_cal at 0.57 mV worst (tt, 0.108 V, sample 4) against its limit.
+row slice_offset_after_cal at 0.57 mV worst (tt, 0.108 V, sample 4) against its limit. After the
+vss track was put between the two sides of the input (`doc/notes/layout.md`), the rows without
+mismatch came out the same to two decimals, and `signoff run signoff/comparator.toml -j 2` ended
+SIGNOFF PASS with slice_offset_after_cal from 0.085 to 0.835 mV over the 16 runs (worst at tt,
+0.604 V, sample 2). The 8-sample rows of the table are from that run; before the change they read
+0.07 to 0.57 mV after calibration and 0.22 to 6.22 mV before it.
 
 ## Other corners
 
