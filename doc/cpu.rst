@@ -165,10 +165,16 @@ wake deck as it was crashed in 5 of 5 start-ups and the cut sine deck in 1 of 4;
 before the first analysis in the wake, ramp and sine decks, a ramp at tt crashed once in development,
 and a CI run on a clean clone of fbb427c lost the ramp at ff_hot and all eight offset runs at tt, whose
 deck then read its constants from sources; the offset bench is back on ``.csparam``
-(doc/notes/integration.md). The CI run of ceacda0 lost the ramp at tt, and no other run. The cut
+(doc/notes/integration.md). The CI run of ceacda0 lost two of the four ramp runs (at tt, and one more that its printed log does
+not name). The cut
 wake deck with a ``let`` before its transient crashed in its first start-up under ``signoff sim``,
 then passed the same point once under gdb (no address randomisation) and once by hand, so a crash cannot be
-reproduced on demand.
+reproduced on demand. The CI run of b31f9db lost the ramp at ff_hot, as the CI runs of fbb427c and 942e517 did,
+and the wake at ss_cold. Each fault is a general protection fault at the same instruction in the
+kernel log, in the completion tree's lookup, where a node reached through its sibling link holds a
+name pointer that is not an address, as if that node had been freed and its memory used again. The
+wake at ss_cold, repeated by hand in the CI's folder with signoff's environment (its start-up file,
+one thread, the empty HOME), ran past start-up.
 
 CI
 --
