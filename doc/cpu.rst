@@ -180,8 +180,13 @@ CI
 --
 
 The CI run of ceacda0 took 6,356 s (106 minutes): the converter's spec 5,042 s and its planted fault
-1,246 s with six jobs, and the slice's configuration 1,536 s beside it with two. With the offset bench
-now evaluating every device, about 5 minutes more are expected.
+1,246 s with six jobs, and the slice's configuration 1,536 s beside it with two. The CI run of b31f9db,
+the first with the offset bench evaluating every device, took 120 minutes from 19:40 to 21:40 on a
+clean clone with an empty HOME: the converter's spec 6,168 s and its planted fault 977 s, the slice's
+configuration 1,869 s beside them. The machine also carried about 35 CPU-minutes of other runs during
+it (two ngspice runs repeated by hand and an .ac of the extracted slice), so the clean figure lies
+somewhat lower, but CI now stands at its hard limit of 120 minutes and the CPU must come down before
+anything is added to it.
 
 Earlier, ``bash .ci/run`` on a clean clone of c351264, with an empty HOME, took 99 minutes of wall time and 594 CPU-minutes,
 of which the converter's sign-off took 5,845 s with six jobs and the slice's configuration ran beside it
