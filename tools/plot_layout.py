@@ -7,7 +7,6 @@ with the kit's KLayout layer colours.
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 
