@@ -158,23 +158,12 @@ Benches
 ngspice crashes
 ---------------
 
-A crash fails its run and its rows. Before the decks changed, three wake start-ups of about fifteen
-crashed (development runs at ss_hot and tt, and the planted fault's run at ff_hot in the CI run of
-c351264), and none of about forty ramp, sine and offset start-ups. In this revision's experiments the
-wake deck as it was crashed in 5 of 5 start-ups and the cut sine deck in 1 of 4; with no vector made
-before the first analysis in the wake, ramp and sine decks, a ramp at tt crashed once in development,
-and a CI run on a clean clone of fbb427c lost the ramp at ff_hot and all eight offset runs at tt, whose
-deck then read its constants from sources; the offset bench is back on ``.csparam``
-(doc/notes/integration.md). The CI run of ceacda0 lost two of the four ramp runs (at tt, and one more that its printed log does
-not name). The cut
-wake deck with a ``let`` before its transient crashed in its first start-up under ``signoff sim``,
-then passed the same point once under gdb (no address randomisation) and once by hand, so a crash cannot be
-reproduced on demand. The CI run of b31f9db lost the ramp at ff_hot, as the CI runs of fbb427c and 942e517 did,
-and the wake at ss_cold. Each fault is a general protection fault at the same instruction in the
-kernel log, in the completion tree's lookup, where a node reached through its sibling link holds a
-name pointer that is not an address, as if that node had been freed and its memory used again. The
-wake at ss_cold, repeated by hand in the CI's folder with signoff's environment (its start-up file,
-one thread, the empty HOME), ran past start-up.
+A crash fails its run and its rows. The CI runs of fbb427c and 942e517 lost the ramp at ff_hot and,
+in fbb427c, all eight offset runs at tt; that of ceacda0 lost two ramp runs, and that of b31f9db the
+ramp at ff_hot and the wake at ss_cold. Every fault came from one buffer overflow in ngspice's parser
+of XSPICE instance lines, set off by the logic's single d_cosim instance of 390 ports
+(doc/notes/integration.md). The logic now runs as two instances of at most 235 tokens, and the decks
+that faulted in CI start cleanly with it. A CI run on this revision is the next count.
 
 CI
 --
@@ -186,7 +175,8 @@ clean clone with an empty HOME: the converter's spec 6,168 s and its planted fau
 configuration 1,869 s beside them. The machine also carried about 35 CPU-minutes of other runs during
 it (two ngspice runs repeated by hand and an .ac of the extracted slice), so the clean figure lies
 somewhat lower, but CI now stands at its hard limit of 120 minutes and the CPU must come down before
-anything is added to it.
+anything is added to it. The CI run of 43a2c46, whose changes after b31f9db were text only, passed in
+6,383 s (106 minutes); its log was not kept, so which runs it lost, if any, is not known.
 
 Earlier, ``bash .ci/run`` on a clean clone of c351264, with an empty HOME, took 99 minutes of wall time and 594 CPU-minutes,
 of which the converter's sign-off took 5,845 s with six jobs and the slice's configuration ran beside it

@@ -10,7 +10,10 @@ TRIM_BITS = 5
 CODE_BITS = 6
 FLAGS = 3 + CODE_BITS
 
-LIBRARY = "$ROOT/build/logic/shaflash_logic_cosim.so"
+LIBRARY = "$ROOT/build/logic/{part}/shaflash_logic_cosim_{part}.so"
+
+# comparators whose trims the low part drives; the high part drives the rest and the flags
+LOW_COMPARATORS = 32
 
 # bridge and co-simulation timing
 INPUT_DELAY = "5p"
@@ -62,9 +65,18 @@ def glue():
     lines += wrap(["aindig", "["] + inputs + ["]", "["] + digital_in + ["]", "logic_in"])
     lines += [""]
 
+    # ngspice-45 keeps the tokens of an instance line in a table of 512 entries
+    # and reads the line twice, so a line of more than about 250 ports writes past
+    # it and corrupts the simulator's own tables. Both parts run the whole logic.
+    split = len(outputs) - FLAGS - LOW_COMPARATORS * TRIM_BITS
+    lines += ["* The logic runs as two instances on the same inputs, each driving part of"]
+    lines += ["* the outputs, so that no instance line passes ngspice's limit of about 250 ports."]
     lines += ["* in_bits = {dout[62:0], cal_en, resetn, clk_logic}"]
-    lines += ["* out_bits = {trim[62:0][4:0], cal, sel, valid, code[5:0]}"]
-    lines += wrap(["alogic", "["] + digital_in + ["]", "["] + digital_out + ["]", "logic_cosim"])
+    lines += [f"* high: out_bits = {{trim[62:{LOW_COMPARATORS}][4:0], cal, sel, valid, code[5:0]}}"]
+    lines += wrap(["alogic_high", "["] + digital_in + ["]", "["] + digital_out[:split] + digital_out[-FLAGS:] + ["]",
+                   "logic_cosim_high"])
+    lines += [f"* low: out_bits = {{trim[{LOW_COMPARATORS - 1}:0][4:0]}}"]
+    lines += wrap(["alogic_low", "["] + digital_in + ["]", "["] + digital_out[split:-FLAGS] + ["]", "logic_cosim_low"])
     lines += [""]
 
     # A dac_bridge with 200 or more ports fails in ngspice-45 (a failed realloc
@@ -84,10 +96,12 @@ def glue():
         "",
         "* The delay stands for the clock-to-output time of the registers. The default",
         "* of 1 ns would take most of the half period in which a new trial must settle.",
-        "* A Verilated model can't step back, so the instance is irreversible and is",
-        "* called on accepted time points only.",
-        f'.model logic_cosim d_cosim simulation="{LIBRARY}"',
+        "* A Verilated model can't step back, so each instance is irreversible and is",
+        "* called on accepted time points only. Two instances can't share a place.",
+        f'.model logic_cosim_high d_cosim simulation="{LIBRARY.format(part="high")}"',
         f"+ delay={LOGIC_DELAY} queue_size={QUEUE_SIZE} irreversible=2",
+        f'.model logic_cosim_low d_cosim simulation="{LIBRARY.format(part="low")}"',
+        f"+ delay={LOGIC_DELAY} queue_size={QUEUE_SIZE} irreversible=3",
         "",
         ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}",
         f"+ input_load=1e-12 t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE}",

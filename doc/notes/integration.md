@@ -95,40 +95,42 @@ the taps (a smaller input pair, or a lower string impedance).
 
 ## ngspice crash at start-up
 
-Whole-converter runs stopped now and then with a general protection fault at the start of the
-transient, always at the same place in the ngspice binary. Run under gdb (the binary is stripped, so
-the backtrace is read by address and by the strings each function uses), the fault lies in ngspice's
-command-completion tree: as the transient opens its output plot, every saved vector's name is added to
-the tree of vector names for command completion, and the walk along the tree reads a node whose name
-pointer is garbage. ngspice builds that tree whenever it reads a file without `-q`, and nothing a deck
-computes depends on it.
+Whole-converter runs stopped now and then with a general protection fault before or at the start
+of the transient, always at the same instruction of ngspice 45, in the lookup of its
+command-completion trees. In the CI runs of fbb427c, 942e517, ceacda0 and b31f9db one to eight runs
+each were lost this way, and a deck that faulted once could pass by hand.
 
-The tree's first vector name comes from a vector made before the first analysis, which `.csparam`
-does. Start-ups of the wake deck cut to a 0.5 ns transient at tt (build/work, not kept):
+The cause is a buffer overflow in ngspice's parser of XSPICE instance lines, set off by the logic's
+d_cosim instance. The parser records every token it allocates on an `a` line in a static table of
+512 entries with no bound check, and reads the line twice, so a line of T tokens records about 2T + 4
+entries. The single logic instance had 395 tokens (66 inputs, 324 outputs, brackets and model) and
+recorded 794, so entries 512 to 793 overwrote the statics that follow the table with pointers to
+token strings: the XSPICE circuit pointer, the flag that turns command completion off, and the
+roots of the completion trees. The flag is one byte and took the low byte of a string address, which
+is one of 16 values for 16-byte aligned strings. In 15 layouts of 16 the byte was not zero,
+completion was switched off by accident and the run went on; when it was zero, the next keyword
+added (the breakpoint of `stop when`, or the first saved vector as the transient opened its plot)
+walked a "root" that was a token string ("xdut.xlo...") and faulted. A `let` before the first
+analysis faulted every time in another way, through the overwritten circuit pointer. The layout
+depends on every allocation before the line is parsed: the deck's text and path, HOME and the
+ngspice history file in it, which ngspice reads at start-up and which the slice bench's ngspice
+sessions write beside the converter's runs in CI. That is why the faults followed the deck text and
+folder and came and went between CI runs.
 
-| Deck | Start-ups | Faults |
-|---|---|---|
-| as the wake bench was (`.csparam tstop`, four saved currents) | 3 | 3 |
-| the same under gdb, without address randomisation | 2 | 2 |
-| without the four saved currents | 6, and 3 under gdb | 0 |
-| without `.csparam`, the transient as a `.tran` card run by the control block | 6, and 3 under gdb | 0 |
+This was found with core dumps and a hardware watchpoint on the overwritten circuit pointer, whose
+writer is the token recorder of the instance-line parser. In copies of the CI folders of b31f9db
+(`ngspice -b` as the sign-off command runs it, with its start-up file and one thread), the wake at
+ss_cold faulted in 4 of 4 start-ups with one HOME history and the ramp at ff_hot in 4 of 4 with an
+empty 19-character HOME, and the offset deck of fbb427c in 6 of 6 with another history; with a test
+split of the logic line into two lines of the same lengths as below, the wake and the ramp started
+cleanly in 17 start-ups each, over 16 history layouts that included the faulting ones, and the
+offset deck in 35. Under gdb the table then peaks at 474 entries and the completion flag and roots
+keep their own values. Lines in the start-up file can't avoid it, because the
+overflow happens while the deck is parsed.
 
-The sine deck with `.csparam` and 324 saved vectors faulted once in five start-ups of the CPU
-experiments (doc/cpu.rst). A control block that makes a vector with `let` before the first analysis of a
-deck holding d_cosim stops at once, which is the same tree. So the wake, ramp and sine decks now make no
-vector before their transient: the transient is a `.tran` card that the control block starts with `run`.
-That cut the wake deck's rate but did not end the fault. One ramp run at tt faulted at the same place
-afterwards, and in a CI run on a clean clone the ramp at ff_hot and all eight offset runs at tt faulted,
-where the offset bench took its constants from voltage sources instead of `.csparam`. The same offset
-deck ran cleanly in eighteen development runs in other folders, and it faults again when its CI command
-is repeated by hand in the CI's folder, so whether a given deck faults follows the exact text and
-paths that ngspice reads, not chance. A vector made early is one trigger, not the cause. The offset
-bench is back on `.csparam`, the form that has run in every CI so far, and the exact corruption was not
-traced further. Valgrind
-on the cut wake deck (memcheck) reports no read of freed memory, but 647 reads of uninitialised memory
-from two places in ngspice's digital code models with the d_cosim instance in irreversible place 2,
-where the offset deck had shown none, so place 2 did not remove them. A crash would still fail its run and
-CI; doc/cpu.rst counts them.
+The logic now runs as two d_cosim instances of 235 and 231 tokens, each with all 66 inputs and part
+of the outputs, built as two libraries (doc/notes/logic.md). A split glue run alone against the
+single instance for 250 ns with random dout patterns gave every output the same.
 
 ## Decisions that flipped near threshold
 
@@ -219,7 +221,7 @@ value: slice 9 decided 0 at +0.119 mV and 1 at -0.231 mV after calibration, 0.35
 0.3 mV allowed for memory. The same two samples at ss_hot without bypass (`signoff sim` with the
 option taken out in a copy of the configuration) give 0.64 and 0.93 mV. An `option bypass=0` in the
 offset deck's control block before its transient made ngspice stop with a segmentation fault, like a
-vector made there. The CI run of ceacda0 lost sample 3 at tt in the same way (slice 1 decided 0 at
+vector made there, through the parser overflow described above. The CI run of ceacda0 lost sample 3 at tt in the same way (slice 1 decided 0 at
 +0.032 mV and 1 at -0.318 mV), and the bias bench read 0.55% at ss_hot against its 0.5%, because
 bypass left the tail's last drift unsolved.
 
