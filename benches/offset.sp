@@ -85,8 +85,6 @@ tran 100p $&tstop
 * beyond the 0.3 mV that the last decision may move a threshold, to check that the
 * decisions near threshold repeat. Waiting one more cycle after sel falls gives
 * the first trial a whole cycle on vin. en low clears the search.
-* ngspice 45 stops with a segmentation fault if a vector is made before the first analysis
-* of a deck that holds a d_cosim instance, so the search's state is made here.
 let steps = vector(12)
 let steps[0] = 460
 let steps[1] = 250

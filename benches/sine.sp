@@ -6,9 +6,6 @@ shaflash sine: wake-up and calibration, then 128 samples of a coherent -1 dBFS t
 .param fin={61/128*fs}
 .param amplitude={0.5*(vrefp-vrefn)*pwr(10,-1/20)}
 .param tstop={ten+120n+130*tclk}
-* ngspice 45 can fault at the start of the transient when a vector was made before the first
-* analysis of a deck holding the d_cosim logic, and .csparam makes one, so the transient is a
-* dot card that the control block runs.
 .tran 100p {tstop}
 
 ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})

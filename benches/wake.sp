@@ -4,9 +4,6 @@ shaflash wake: power-down leakage, wake-up and calibration, then 20 cycles conve
 
 .param ten=41.3n
 .param tstop={ten+150n+20*tclk}
-* ngspice 45 can fault at the start of the transient when a vector was made before the first
-* analysis of a deck holding the d_cosim logic, and .csparam makes one, so the transient is a
-* dot card that the control block runs.
 .tran 100p {tstop}
 
 * en rises at an arbitrary clock phase after a power-down long enough to read the leakage
