@@ -8,9 +8,6 @@ shaflash ramp: wake-up and calibration, then a ramp rising half an LSB per sampl
 .param rampstart={vrefn-2*lsb}
 .param rampstop={vrefp+2*lsb}
 .param tstop={tramp+(rampstop-rampstart)/(0.5*lsb)*tclk+5*tclk}
-* ngspice 45 can fault at the start of the transient when a vector was made before the first
-* analysis of a deck holding the d_cosim logic, and .csparam makes one, so the transient is a
-* dot card that the control block runs.
 .tran 100p {tstop}
 
 ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
@@ -25,13 +22,36 @@ set wr_singlescale
 set wr_vecnames
 save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
 * Wake-up and calibration run with ngspice's full truncation control, since with xtrtol=7 a
-* latch's decision within a few mV of threshold can come out either way; conversion then runs
-* with xtrtol=7 again once valid rises.
+* latch's decision within a few mV of threshold can come out either way.
 unset xtrtol
 stop when v(valid) gt 0.7
 run
-set xtrtol=7
 delete all
+
+* conversion
+* The latches decide within about a ns of each rising clock edge, and at xtrtol=7 those decisions
+* near threshold come out wrong (code 44 missing at tt). The transient is stopped around every edge
+* so that the decision runs at xtrtol=4 and the rest of the cycle at 7, which costs 15% more
+* timepoints in conversion against 22% for xtrtol=4 throughout.
+let clock = @vclock[pulse]
+let period = clock[6]
+let ramp = @vvin[pwl]
+let finish = ramp[4] + 5*period
+let edge = clock[2] + period*ceil((time[length(time)-1] - clock[2])/period)
+while edge + period lt finish
+  let window_start = edge - 250p
+  let window_end = edge + 1.25n
+  set xtrtol=7
+  stop when time gt $&window_start
+  resume
+  delete all
+  set xtrtol=4
+  stop when time gt $&window_end
+  resume
+  delete all
+  let edge = edge + period
+end
+set xtrtol=7
 resume
 wrdata ramp.txt v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1)
 .endc

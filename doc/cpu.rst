@@ -108,8 +108,10 @@ Benches
    * - ramp
      - 161
      - 4 corners and 250 MS/s at tt
-     - 49 min at tt with device bypass; 43 to 50 min before
-     - ramp at tt with bypass (2,918 s of wall time, loaded machine); before: CI of c351264
+     - 45 min at tt (2,708 s of CPU) with the conversion at xtrtol=4 around each rising edge,
+       15% more timepoints in conversion than at xtrtol=7 throughout; 49 min before that
+     - ramp at tt with the window (45 min of wall time, two to four other runs on the machine);
+       before: ramp at tt with bypass (2,918 s of wall time, loaded machine)
    * - wake
      - 58
      - 4 corners, and once more at ff_hot for the planted fault

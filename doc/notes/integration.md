@@ -176,18 +176,37 @@ wake-up and the calibration at full control, was run with four settings for the 
 
 | Conversion | Codes 39 to 47, samples each | Timepoints in 27 cycles of conversion |
 |---|---|---|
-| xtrtol=7, as the bench runs | 2 2 1 2 3 2 0 2 2 (code 44 missing, as in CI) | 2,542 |
+| xtrtol=7, as the bench ran | 2 2 1 2 3 2 0 2 2 (code 44 missing, as in CI) | 2,542 |
 | xtrtol=4 | 2 in every code | 3,098 |
 | xtrtol=2 | 2 in every code | 3,818 |
 | full truncation control | 2 in every code | 4,786 |
 
 At xtrtol=7 the thresholds of codes 40 to 45 move by a quarter LSB or more, which with the ramp's
 half-LSB step drops code 44 and doubles up code 42. From xtrtol=4 on every code gets its two samples,
-as it should without mismatch. xtrtol=4 costs 22% more timepoints in conversion, which would take
-each ramp from about 49 to about 58 minutes at tt. Five ramp runs in CI would then add about 45
-CPU-minutes, and CI ran 106 minutes in the run of ceacda0 against its hard limit of 120, so the
-ramp keeps xtrtol=7 until the converter's CPU per cycle comes down. The row ramp_codes stays on the
-pending list with this cause.
+as it should without mismatch. xtrtol=4 throughout costs 22% more timepoints in conversion, about 45 CPU-minutes over the five
+ramp runs of CI, which stood at 106 minutes against its hard limit of 120.
+
+Lowering xtrtol evenly does not help on the way there. The same segment, in copies of the deck:
+
+| Conversion | Codes 39 to 47, samples each | Timepoints in 27 cycles |
+|---|---|---|
+| xtrtol=7 with `option xmu=0.49` (damped trapezoidal rule) | 2 2 3 2 0 3 1 3 1 (43 missing) | 2,584 |
+| xtrtol=6 | 1 1 3 1 3 2 2 2 3 | 2,716 |
+| xtrtol=5 | 1 3 2 2 2 3 2 0 2 (46 missing) | 2,900 |
+| xtrtol=7, at 4 from 0.25 ns before to 1.25 ns after each rising edge | 2 in every code | 2,920 |
+| xtrtol=7 with `option method=gear` | 2 in every code | 3,471 |
+
+The timepoints at xtrtol=7 gather in two spans of each cycle, the latches' evaluation after the
+rising edge and their reset after the falling edge, and only the evaluation needs the tighter
+control. The ramp deck now stops the transient around every rising edge and runs that window at
+xtrtol=4 and the rest of the cycle at 7, for 15% more timepoints in conversion. The window also
+removes the missing code 50 at 250 MS/s (a segment of codes 47 to 55 gives 2 3 1 2 2 2 2 2 2 with
+the window, 2 3 2 0 2 2 2 2 2 at xtrtol=7 as in CI, and two samples in every code with full
+control), and the whole ramp at tt gives no missing code, with DNL and INL peaks of 0.50 and 0.53
+LSB against 1 and 1.01 in the CI run of b31f9db (`signoff sim signoff/shaflash.toml ramp --corner tt`
+with this deck, 2,708 s of CPU). The segment run again with the split logic of cc3368e gave the
+same samples and timepoints. The other corners run in CI. The wake and sine decks still convert at
+xtrtol=7; their rows read codes against a fitted aperture and a tone, not single thresholds.
 
 ## Where the offset bench reads a decision
 
