@@ -165,10 +165,17 @@ in fbb427c, all eight offset runs at tt; that of ceacda0 lost two ramp runs, and
 ramp at ff_hot and the wake at ss_cold. Every fault came from one buffer overflow in ngspice's parser
 of XSPICE instance lines, set off by the logic's single d_cosim instance of 390 ports
 (doc/notes/integration.md). The logic now runs as two instances of at most 235 tokens, and the decks
-that faulted in CI start cleanly with it. A CI run on this revision is the next count.
+that faulted in CI start cleanly with it. The CI run of 07f8bbd, the first with the split logic, lost no run.
 
 CI
 --
+
+The CI run of 07f8bbd took 6,764 s (113 minutes) on a clean clone with an empty HOME: the converter's
+spec 5,518 s and its planted fault 1,176 s with six jobs, and the slice's configuration 1,443 s beside
+them with two. It is the first with the logic as two d_cosim instances, and every ngspice run in it gave
+its figures. Its ramp runs convert at xtrtol=4 around each rising edge and took 44 to 49 minutes. The
+full-control ramp segment at ff_hot (doc/notes/integration.md) ran beside 30 minutes of it and a
+second segment beside its last 10 minutes, on the cores that the slice's configuration had left.
 
 The CI run of ceacda0 took 6,356 s (106 minutes): the converter's spec 5,042 s and its planted fault
 1,246 s with six jobs, and the slice's configuration 1,536 s beside it with two. The CI run of b31f9db,

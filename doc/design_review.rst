@@ -167,10 +167,12 @@ Review of the first cut
      - The cause is numerical: with ``xtrtol = 7`` ngspice's truncation control lets a latch's decision
        within a few mV of threshold come out either way (doc/notes/integration.md). The offset bench
        runs with the full control and finds each threshold by a search that re-checks it. The ramp's
-       missing code at tt is the same error in conversion, gone from xtrtol=4 on in a segment of the
-       ramp, which CI's time cannot yet take.
+       missing code at tt was the same error in conversion; the ramp now runs each latch decision
+       (0.25 ns before to 1.25 ns after each rising edge) at xtrtol=4 and the rest at 7, which still
+       misses one code at ff_hot (pending).
      - offset_after_cal at every corner, which fails a slice whose decisions are not monotonic; the
-       ramp segment runs at four truncation settings (doc/notes/integration.md) and ramp_codes.
+       ramp segment runs at nine truncation settings (doc/notes/integration.md); ramp_codes at every
+       corner and at 250 MS/s.
    * - 18
      - ``make test`` stopped with "No module named pytest" until requirements.txt was installed.
      - medium
@@ -189,10 +191,10 @@ Review of the first cut
        tolerances were not taken, because they move the calibration's decisions (doc/cpu.rst). The
        offset and bias benches evaluate every device at each step, since bypass moved a threshold by
        0.13 mV and a settled tail current by 0.3%. The
-       start-up fault lies in ngspice's command-completion tree; a vector made before the first analysis
-       set it off in most wake start-ups, no deck makes one now, and about one start-up in fifty still
-       faults (doc/notes/integration.md).
-     - doc/cpu.rst with its option table and crash count; cpu_per_cycle and ci_time in
+       start-up faults came from the logic's 390-port d_cosim line, which overflowed ngspice's table of
+       instance-line tokens; the logic now runs as two instances of at most 235 tokens
+       (doc/notes/integration.md).
+     - doc/cpu.rst with its option table and crash record; cpu_per_cycle and ci_time in
        ``signoff/pending``; every run of CI, where a fault fails its row.
    * - 21
      - The first five codes after calibration were off by up to 5.3 LSB, because vbn was still settling.

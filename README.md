@@ -19,45 +19,42 @@ tied to their own taps. Between echo windows the converter is powered down and k
 ```
 
 The analog blocks are hand-written SPICE subcircuits in `circuits/`, one block a file. The logic is
-synthesisable SystemVerilog in `rtl/`, built with Verilator into a library that ngspice runs through
-d_cosim. Python in `shaflash/` measures the benches' records.
+synthesisable SystemVerilog in `rtl/`, built with Verilator into two libraries that ngspice runs as
+two d_cosim instances. Python in `shaflash/` measures the benches' records.
 
 ## Results
 
 The converter's figures come from the schematic, with the logic in d_cosim; the comparator slice is also
-drawn, and its own row comes from the extracted slice. Every figure names its run. "CI c351264" is
-`bash .ci/run` on a clean clone of commit c351264. "CI fbb427c" is the same on fbb427c, stopped after the
-slice's configuration had finished, because all eight offset runs at tt had faulted at start-up in
-ngspice (doc/notes/integration.md). "CI 942e517" is the same on 942e517, whose figures are those that
-had come out when that revision was written; its offset runs at tt faulted at start-up again. The CI
-run of ceacda0 failed on the bias bench at ss_hot (0.55% against 0.5%, from device bypass), which the
-offset and bias benches now turn off. "CI b31f9db" is `bash .ci/run` on a clean clone of b31f9db, whose
-source is this revision's; it failed because the wake run at ss_cold faulted at start-up in ngspice
-(the ramp at ff_hot faulted too, as in earlier CI runs), and every other row was met or is on the
-pending list. `signoff sim signoff/shaflash.toml BENCH --corner CORNER` repeats one
-bench at one corner; "sim" below is such a run of this revision's decks unless it says otherwise. Since
-c351264 the converter's benches run with device bypass, calibrate with ngspice's full truncation control,
-and the logic drops the first sample after the inputs return to vin, which moved wake_time by one cycle.
+drawn, and its own row comes from the extracted slice. Every figure names its run. "CI 07f8bbd" is
+`bash .ci/run` on a clean clone of commit 07f8bbd with an empty HOME, whose circuits, benches and logic
+are this revision's. It took 113 minutes, every ngspice run gave its figures, and it failed on one row,
+ramp_codes at ff_hot, which is now on the pending list; the commits after it change text only. Earlier
+CI runs lost runs to ngspice faults at start-up, which came from the logic's single d_cosim line and
+are gone since the logic runs as two instances (doc/notes/integration.md). "CI c351264" and "CI
+942e517" are the same command on older revisions. `signoff sim signoff/shaflash.toml BENCH --corner
+CORNER` repeats one bench at one corner; "sim" below is such a run. The converter's benches run with
+device bypass (except the offset and bias benches), calibrate with ngspice's full truncation control,
+and the ramp converts with a tighter control around each latch decision.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI b31f9db (the same in CI 942e517) | met |
-| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI b31f9db | met |
-| ramp_codes, missing codes at 200 MS/s | 0 | 1 at tt (code 44); 0 at ss_cold and ss_hot; no value at ff_hot, where ngspice faulted at start-up in CI 942e517 and CI b31f9db (0 in CI c351264). The tt miss is numerical: with the conversion at xtrtol=4 a segment of the ramp gives every code (doc/notes/integration.md) | ramp, CI b31f9db (the same in CI 942e517); segment: sim | open at tt |
-| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 1 (code 50) | ramp, CI b31f9db | printed |
-| wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt, 92.2 at ss_hot, 92.0 at ff_hot (CI b31f9db, where the run at ss_cold faulted at start-up in ngspice); 92.3 at ss_cold (CI 942e517) | wake | met |
-| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at tt, ss_hot and ff_hot (CI b31f9db); 0 at ss_cold (CI 942e517) | wake | met |
-| active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, CI b31f9db | met at the pins; the total with the logic is over, see below |
-| pd_current, power-down, ff_hot | at most 20 uA | 10.5 uA | wake, CI b31f9db | met |
-| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.91 to 1.29 mV at tt, 0.64 to 1.56 at ss_hot, 1.31 to 2.23 at ff_hot, 0.39 to 0.83 at ss_cold, all 8 samples at each corner, every device evaluated at each step (CI b31f9db, and the same in a sim of 1576e10) | offset | met |
-| offset_before_cal (printed) | none | 4.6 to 10.2 mV at ss_cold (sim of 0cd2928); 11.1 mV at tt, 11.1 at ss_hot, 14.5 at ff_hot (CI c351264) | offset | printed |
-| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.09 to 0.84 mV in all 16 runs with the mirrored wiring and the shielded input (0.46 to 1.54 mV with the first wiring, CI fbb427c) | slice, CI b31f9db | met |
-| preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI b31f9db (the same in CI c351264) | met |
-| preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI b31f9db (the same in CI c351264) | met |
-| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot with the bench's own `.option bypass=0` (CI b31f9db); 0.55% at ss_hot with bypass (CI ceacda0) | bias | met |
-| bias_off (project row), tail 10 ns after en falls | at most 1% | under 0.01% at every corner | bias, CI b31f9db | met |
-| reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset, CI c351264 | met |
-| trim step at vin (offset bench's fit) | 1.2 to 2.2 mV at every corner (plan) | 1.08 to 1.31 mV at ss_cold (sim of 0cd2928); 1.79 to 2.27 mV at tt, 1.59 to 1.88 at ss_hot, 2.69 to 3.24 at ff_hot (CI c351264) | offset | open (doc/notes/trim.md) |
+| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI 07f8bbd (the same in CI b31f9db) | met |
+| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI 07f8bbd | met |
+| ramp_codes, missing codes at 200 MS/s | 0 | 0 at tt, ss_cold and ss_hot; 1 at ff_hot (code 20). The ff_hot miss is numerical: a segment of the ramp at ff_hot with the conversion at full truncation control gives every code (doc/notes/integration.md) | ramp, CI 07f8bbd; segment: sim | open at ff_hot |
+| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 0 | ramp, CI 07f8bbd | met |
+| wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt, 92.3 at ss_cold, 92.2 at ss_hot, 92.0 at ff_hot | wake, CI 07f8bbd | met |
+| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner | wake, CI 07f8bbd | met |
+| active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, CI 07f8bbd | met at the pins; the total with the logic is over, see below |
+| pd_current, power-down, ff_hot | at most 20 uA | 10.5 uA | wake, CI 07f8bbd | met |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.91 to 1.29 mV at tt, 0.40 to 0.83 at ss_cold, 0.64 to 1.56 at ss_hot, 1.31 to 2.23 at ff_hot, all 8 samples at each corner, every device evaluated at each step | offset, CI 07f8bbd (the same in CI b31f9db) | met |
+| offset_before_cal (printed) | none | 4.4 to 11.1 mV at tt, 4.6 to 10.2 at ss_cold, 4.7 to 11.1 at ss_hot, 4.6 to 14.5 at ff_hot | offset, CI 07f8bbd | printed |
+| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.09 to 0.84 mV in all 16 runs | slice, CI 07f8bbd (the same in CI b31f9db) | met |
+| preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI 07f8bbd | met |
+| preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI 07f8bbd | met |
+| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot with the bench's own `.option bypass=0` (CI 07f8bbd); 0.55% at ss_hot with bypass (CI ceacda0) | bias | met |
+| bias_off (project row), tail 10 ns after en falls | at most 1% | under 0.01% at every corner | bias, CI 07f8bbd | met |
+| reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset, CI 07f8bbd | met |
+| trim step at vin (offset bench's fit) | 1.2 to 2.2 mV at every corner (plan) | 1.79 to 2.27 mV at tt, 1.06 to 1.29 at ss_cold, 1.58 to 1.88 at ss_hot, 2.69 to 3.24 at ff_hot | offset, CI 07f8bbd | open (doc/notes/trim.md) |
 | inl_p99, sndr, sndr_35, model_match | | not built | model | open |
 | logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
 

@@ -205,7 +205,15 @@ the window, 2 3 2 0 2 2 2 2 2 at xtrtol=7 as in CI, and two samples in every cod
 control), and the whole ramp at tt gives no missing code, with DNL and INL peaks of 0.50 and 0.53
 LSB against 1 and 1.01 in the CI run of b31f9db (`signoff sim signoff/shaflash.toml ramp --corner tt`
 with this deck, 2,708 s of CPU). The segment run again with the split logic of cc3368e gave the
-same samples and timepoints. The other corners run in CI. The wake and sine decks still convert at
+same samples and timepoints. The CI run of 07f8bbd, with the window, gave no missing code at tt, ss_cold, ss_hot and
+at 250 MS/s, and one at ff_hot (code 20). A segment of the same ramp at ff_hot (16 to 26 LSB above
+vrefn, same phase) reproduces it with the window (codes 16 to 26 at 2 2 3 2 0 2 2 2 2 2 2) and gives
+two samples in every code with full truncation control in conversion (`signoff sim
+signoff/shaflash.toml ramp --corner ff_hot` in copies of 07f8bbd), so the ff_hot miss is numerical
+as well, and the window at xtrtol=4 is not tight enough there. Full control costs about 88% more
+timepoints in conversion at tt, which CI's 113 minutes cannot take; the next step is a tighter or wider
+window, tried on the ff_hot segment first. The row stays on the pending list. The wake and sine
+decks still convert at
 xtrtol=7; their rows read codes against a fitted aperture and a tone, not single thresholds.
 
 ## Where the offset bench reads a decision
