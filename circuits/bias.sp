@@ -2,7 +2,7 @@
 
 * Sizes (L = 0.5 um in the mirrors)
 * bias_wn  unit of the iref diode (2 units, 20 uA) and of the x4 mirror (8 units)
-* bias_wp  vbp diode at 80 uA; a preamp tail of W = 45 um copies 54.5 uA
+* bias_wp  vbp diode at 80 uA; a preamp tail of W = 38 um copies 46 uA
 .param bias_wn = 1.0
 .param bias_wp = 66
 

@@ -56,13 +56,13 @@ set rows [list \
         [list $pfet 2 0.15 1 {inp tap} {selb}] \
         [list $pfet 2 0.15 1 {tap inn} {vss}]] \
     [list \
-        [list $pfet 4.5 0.5 5 [alternate vdd tail 6] [alternate vbp vbp 5]] \
+        [list $pfet 4.75 0.5 4 [alternate vdd tail 5] [alternate vbp vbp 4]] \
         [list $plvt 4 0.5 18 $pair_cols $pair_gates] \
-        [list $pfet 4.5 0.5 5 [alternate tail vdd 6] [alternate vbp vbp 5]]] \
+        [list $pfet 4.75 0.5 4 [alternate tail vdd 5] [alternate vbp vbp 4]]] \
     [list \
         [list $nfet 1 0.5 1 {outp vss} {outp}] \
-        [list res 0.69 21 1 {vss} {outp}] \
-        [list res 0.69 21 1 {vss} {outn}] \
+        [list res 0.69 25 1 {vss} {outp}] \
+        [list res 0.69 25 1 {vss} {outn}] \
         [list $nfet 1 0.5 1 {vss outn} {outn}]] \
     [list \
         [list $nfet 0.42 0.15 1 {dout vss} {qb}] \
@@ -184,7 +184,7 @@ proc place {cell x y} {
 proc footprint {spec} {
     lassign $spec type w l nf
     if {$type eq "res"} {
-        return {0.995 13.23 0}
+        return [list 0.995 [expr {$l / 2.0 + 2.73}] 0]
     }
     set pitch [expr {$l + 0.29}]
     set shift [expr {[string match *pfet* $type] ? 0.18 : 0.155}]
@@ -347,7 +347,7 @@ foreach channel $channels {
         lassign $placed cx half_y w l nf type columns gates
         set cy [expr {[lindex $row_bottoms end] + $half_y}]
         if {$type eq "res"} {
-            lappend ups [list $cx [expr {$cy + 11.5}] [lindex $gates 0]]
+            lappend ups [list $cx [expr {$cy + $l / 2.0 + 1.0}] [lindex $gates 0]]
         } else {
             set pitch [expr {$l + 0.29}]
             for {set j 0} {$j < $nf} {incr j} {
@@ -361,7 +361,7 @@ foreach channel $channels {
         lassign $placed cx half_y w l nf type columns gates
         set bulk [expr {[string match *pfet* $type] ? "vdd" : "vss"}]
         if {$type eq "res"} {
-            set drops [list [list $cx -11.5 [lindex $columns 0]] [list [expr {$cx - 0.91}] 0 $bulk]]
+            set drops [list [list $cx [expr {-$l / 2.0 - 1.0}] [lindex $columns 0]] [list [expr {$cx - 0.91}] 0 $bulk]]
         } else {
             set pitch [expr {$l + 0.29}]
             set drops [list [list [expr {$cx - $nf * $pitch / 2 - 0.57}] 0 $bulk]]
