@@ -1,10 +1,9 @@
 // Wake-up sequencer and offset search for the 63 comparators.
-// After reset the comparators sit on their own taps for N_SETTLE falling edges. Then
+// After reset the comparators sit on their own taps for N_SETTLE falling edges, then
 // all 63 trims are found at once by a five-step successive approximation, MSB first
-// and one decision per falling edge, and the inputs go back to vin. Every register
-// is clocked on the falling edge, so a new trial settles while the latches reset, and
-// once converting is set nothing here changes until the next reset, so the clock is
-// gated off from then on.
+// and one decision per falling edge, and the inputs go back to vin. Every register is
+// clocked on the falling edge, so a new trial settles while the latches reset. Once
+// converting is set nothing here changes until the next reset, so the clock is gated.
 
 module cal_controller #(
   parameter int COMPARATORS = 63,

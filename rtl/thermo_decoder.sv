@@ -44,8 +44,8 @@ module thermo_decoder (
       total = total + 6'(group_count[g]);
   end
 
-  // converting comes from a falling-edge register that is static while we convert,
-  // and it reaches converting_rise with no logic in between
+  // converting is a half-cycle path from a falling-edge register, with no logic in
+  // between, and it does not move while we convert.
   always_ff @(posedge clk or negedge resetn) begin
     if (!resetn) begin
       dout_rise          <= '0;
