@@ -1,6 +1,6 @@
 # Logic
 
-The logic wakes the converter up, finds the 63 comparator trims and turns the thermometer code into a binary code. It is synthesisable SystemVerilog in rtl/, with shaflash_logic on top of two blocks: cal_controller (falling-edge registers) and thermo_decoder (rising-edge registers). In the converter's decks it runs inside ngspice through d_cosim, as a library that Verilator builds from the same RTL.
+The logic wakes the converter up, finds the 63 comparator trims and turns the thermometer code into a binary code. It is synthesisable SystemVerilog in rtl/, with shaflash_logic on top of two blocks: cal_controller (falling-edge registers on a gated clock, rtl/clock_gate.sv) and thermo_decoder (rising-edge registers on clk_logic itself). In the converter's decks it runs inside ngspice through d_cosim, as a library that Verilator builds from the same RTL.
 
 ## Ports
 
@@ -18,7 +18,7 @@ The logic wakes the converter up, finds the 63 comparator trims and turns the th
 
 ## Operation
 
-The latches evaluate while the clock is high and hold dout through the low phase. Every register in cal_controller is clocked on the falling edge, so a new trim is written while the latches are in reset and has half a period to settle before the next strobe.
+The latches evaluate while the clock is high and reset while it is low, and each NOR output latch holds its decision until the next evaluation overturns it. Every register in cal_controller is clocked on the falling edge, so a new trim is written while the latches are in reset and has half a period to settle before the next strobe.
 
 After reset is released we count N_SETTLE falling edges (6 by default) with sel high. If cal_en is 1, cal goes high on the first of them so that the half-unit cell has settled before the first decision. The next five falling edges each make one decision on all 63 comparators in parallel, MSB first. The search works on the offset-binary code u = t + 16, which starts at 10000 (t = 0) as the first trial. At the decision for bit b, u[b] takes that comparator's dout straight from the input pin and, for b > 0, u[b-1] is set for the next trial. A decision of 1 keeps the bit, because with both inputs on the tap it means the threshold is too low and a larger u raises it. On the edge of the last decision cal goes low and sel goes low. With cal_en at 0 there is no search, and sel goes low on the last settling edge with every trim at zero.
 
@@ -26,25 +26,40 @@ For example, a comparator whose offset needs a trim of +0.9 step sees trials 0, 
 
 The search rounds only if the half-unit cell lowers the comparator's threshold by half a step while cal is high, that is, if it acts as a trim of t - 0.5. With that polarity the final trim is the nearest step to the offset and the residual is within half a step. With the opposite polarity the residual grows to between half a step and one and a half steps.
 
-The same falling edge that samples the trims also takes dout_fall, the copy of dout used for conversion, together with a flag that is 1 when sel was 0 during the high phase just ended and during the one before it. The first sample after the inputs return to vin is taken 2.5 ns after the switches move, which kick the pin, so it is dropped (on_vin_settled holds on_vin for one more falling edge). In thermo_decoder, dout_fall is registered again on the rising edge with no logic in between, so no path runs from a falling-edge register through logic into a rising-edge register. The ones are then counted in eight groups of up to eight bits on one rising edge and summed on the next. A popcount does not care where the ones are, so bubbles in the thermometer code do not upset it. The flag rides along and becomes valid.
+### Conversion
 
-| Register | Edge | Bits | Function |
+Conversion runs on the rising edge alone. Since the NOR latch still holds the decision of strobe k when strobe k+1 comes, the rising edge k+1 registers dout straight from the comparators into dout_rise. That leaves the decision almost a whole period to reach the logic, instead of the half period a falling-edge register would give, and no path runs from a falling-edge register through logic into a rising-edge one. The ones are then counted in eight groups of up to eight bits on the next rising edge and summed on the one after. A popcount does not care where the ones are, so bubbles in the thermometer code do not upset it.
+
+The capture has a hold requirement as well: the new decision of strobe k+1 must reach dout after the logic's clock edge k+1 has taken the old one. Both clocks come from the gate in the clock driver, clk_logic through two small inverters and the latches' clock through the large tree and the column wire, and a latch takes hundreds of ps to decide, so the margin is wide in the converter's decks (the wake bench at tt converts with no code error, see Results). The flow must check it with the logic's clock tree in place and the slice's earliest decision as the input delay on dout.
+
+The flag converting marks the samples that count. It is set two falling edges after sel goes low, because the first strobe after the inputs return to vin comes 2.5 ns after the switches move and the switches kick the pin, so that sample is dropped. converting is a falling-edge register and goes straight into the rising-edge register converting_rise, with no logic in between, and it no longer changes once conversion has started. It then rides along with the samples and becomes valid.
+
+### Clock gating
+
+Once converting is set, no register of cal_controller changes until the next reset, so their clock is gated off. clock_gate holds the PDK's clock-gating cell sky130_fd_sc_hd__dlclkp_1 when SHAFLASH_SKY130_CELLS is defined (the flow defines it), and otherwise a model of it for Verilator and Icarus: a latch that is open while clk is low, and gated_clk = clk AND the latched enable. The enable is ~converting.
+
+Note that the gated registers are falling-edge ones, so the gated clock parks low, and a register sees a falling edge only if the enable was latched high at the rising edge before it. The edge that sets converting still passes, because the latch takes the new enable only in the low phase after that edge, and the high phase that follows is then blocked. Every falling edge from the first after reset up to the one that sets converting reaches the registers (13 with cal_en at 1, 8 with cal_en at 0), and none after it. The enable is launched by a falling edge and latched at the next rising edge, a half-cycle path through one inverter.
+
+The gate has no reset of its own. When en falls, resetn clears converting at once, and the clock driver stops clk_logic low, so the latch is open and follows the enable back to 1. The next wake-up therefore starts with the gate open whatever phase en rises in.
+
+| Register | Clock | Bits | Function |
 |---|---|---|---|
-| settled, settle_count | falling | 1 + 3 | settling count |
-| decide | falling | 5 | one-hot, the bit under decision |
-| cal, on_vin | falling | 2 | cal, and sel kept as its complement |
-| trim | falling | 315 | trims, held as t |
-| on_vin_settled | falling | 1 | on_vin one falling edge later |
-| dout_fall, converting_fall | falling | 64 | conversion sample and its flag |
-| dout_rise, converting_rise | rising | 64 | the same, on the rising edge |
+| settled, settle_count | gated, falling | 1 + 3 | settling count |
+| decide | gated, falling | 5 | one-hot, the bit under decision |
+| cal, on_vin | gated, falling | 2 | cal, and sel kept as its complement |
+| trim | gated, falling | 315 | trims, held as t |
+| on_vin_settled, converting | gated, falling | 2 | on_vin one and two falling edges later |
+| dout_rise, converting_rise | rising | 64 | conversion sample and its flag |
 | group_count, converting_counted | rising | 32 + 1 | group counts |
 | code, valid | rising | 7 | outputs |
+
+That makes 432 flip-flops, of which 104 are clocked while converting, plus the clock-gating cell. Synthesis finds one group_count bit constant (the last group has seven bits), so the netlist holds 431 and 103 (see Results). The clock pins of the 103 are most of the logic's power while converting, and the flow's power report gives the figure.
 
 Every register resets to zero. That is why sel is held as its complement (on_vin) and the trims as t rather than u: a simulator that starts with all registers at zero and reset already low shows the reset outputs even though it never sees a reset edge (see Simulating the reset below).
 
 ## Wake-up timing
 
-Counted from the rising edge R0 on which resetn is released:
+Counted from the rising edge R0 on which resetn is released, with falling edge Fn between Rn-1 and Rn:
 
 | Event | Edge |
 |---|---|
@@ -53,11 +68,21 @@ Counted from the rising edge R0 on which resetn is released:
 | cal low, sel low | F11 |
 | first sample on vin, dropped | R11 |
 | first sample counted | R12 |
-| dout_fall, flag | F13 |
-| dout_rise, group counts, code | R13, R14, R15 |
+| converting, the last edge of the gated clock | F13 |
+| dout_rise and converting_rise, group counts, code | R13, R14, R15 |
 | valid high with the first calibrated code | R15 |
 
-So the first calibrated code appears 15 cycles (75 ns) after reset is released, and the wake bench reads 92 ns from en at tt and ff_hot with the synchroniser and the clock driver. A code follows the sample of rising edge R three rising edges later. With cal_en at 0, sel goes low at F6 and valid rises at R10.
+With cal_en at 0, sel goes low at F6, converting is set at F8 (the last gated edge) and valid rises at R10.
+
+The latency did not change. The earlier revision took the sample into a falling-edge register and then into a rising-edge one, and the single rising-edge register now takes it on the same rising edge as that second register did:
+
+| Latency | Earlier revision | This revision |
+|---|---|---|
+| strobe Rn to code | Fn+1, Rn+1, Rn+2, code at Rn+3 | Rn+1, Rn+2, code at Rn+3 |
+| reset release to valid, cal_en at 1 | R15 | R15 |
+| reset release to valid, cal_en at 0 | R10 | R10 |
+
+So the first calibrated code appears 15 cycles (75 ns) after reset is released, and the wake bench reads 92 ns from en at tt with the synchroniser and the clock driver (see Results).
 
 ## d_cosim
 
@@ -113,33 +138,39 @@ vlnggen names the library after the first .v argument, so the wrapper goes first
 
 ## Results
 
-`verilator --lint-only -Wall` is clean on the RTL and on both wrappers. `yosys -p "read_slang rtl/*.sv; synth -top shaflash_logic; stat"` gives 1,161 generic cells, of which 493 are flip-flops (390 on the falling edge, 103 on the rising edge). Mapped onto sky130_fd_sc_hd at tt with dfflibmap and abc, it gives 1,560 cells and 18,300 um2, two thirds of it in flip-flops, before buffering, clock tree and taps.
+`make logic logic-lint logic-glue-check` passes on this revision, and `verilator --lint-only -Wall` is clean on the RTL and on both wrappers. The glue did not change, since the ports did not.
 
-A scratch deck checked the glue with ideal comparators: `.param vdd=1.8`, a 200 MHz PULSE clock, resetn released 0.1 ns after a rising edge, cal_en at 1, and 63 B-source comparators whose threshold is tap + step x (t - offset - cal/2), latched on the rising edge by XSPICE flip-flops. The trims come back through the dac bridges. Offsets were spread over -16.4 to +15.4 steps, with comparator 0 at +0.9 and comparator 1 at -0.9. After calibration vin is held at the middle of a chosen code for each sample.
+Yosys (`read_slang` of the four RTL files, `synth -top shaflash_logic`, `stat`) gives 1,102 generic cells with 431 flip-flops, 328 on the falling edge behind the gate and 103 on the rising edge, and one latch, the gate's model. With SHAFLASH_SKY130_CELLS defined and the PDK's tt Liberty read as a library, the latch becomes one sky130_fd_sc_hd__dlclkp_1, and dfflibmap and abc then map the logic onto 1,498 cells and 16,790 um2 (328 dfrtn_1, 103 dfrtp_1), before buffering, clock tree and taps. The revision before had 493 flip-flops, 390 of them on the falling edge and all of them clocked in every cycle.
 
-| Edge | sel | cal | trim0 | trim1 | valid | code | vin at this edge (code) |
-|---|---|---|---|---|---|---|---|
-| R0 | 1 | 0 | 0 | 0 | 0 | 0 | - |
-| R1 to R6 | 1 | 1 | 0 | 0 | 0 | - | - |
-| R7 | 1 | 1 | 8 | -8 | 0 | - | - |
-| R8 | 1 | 1 | 4 | -4 | 0 | - | - |
-| R9 | 1 | 1 | 2 | -2 | 0 | - | - |
-| R10 | 1 | 1 | 1 | -1 | 0 | - | - |
-| R11 | 0 | 0 | 1 | -1 | 0 | - | 0 |
-| R12 | 0 | 0 | 1 | -1 | 0 | - | 63 |
-| R13 | 0 | 0 | 1 | -1 | 0 | - | 31 |
-| R14 | 0 | 0 | 1 | -1 | 1 | 0 | 32 |
-| R15 | 0 | 0 | 1 | -1 | 1 | 63 | 1 |
-| R16 | 0 | 0 | 1 | -1 | 1 | 31 | 62 |
-| R17 | 0 | 0 | 1 | -1 | 1 | 32 | 17 |
+A self-checking testbench (in a scratch folder, not kept) ran the logic with 63 ideal comparators, whose threshold is tap + step x (t - offset - cal/2) with a step of a quarter LSB and offsets from -16.4 to +15.4 steps. Their decisions land on dout 0.6 ns after the strobe on the taps and 4 ns after it on vin, so a conversion sample reaches the logic after the falling edge, and the testbench drives a new input code at every strobe. It checks every output for unknowns, every code against the sample three rising edges earlier, the edge of valid, each residual t - offset and the number of falling edges of the gated clock. It ran the same cases in Icarus and in Verilator with --timing, with no error in either:
 
-sel, cal and the trims are read just before each rising edge, and valid and code 2 ns after it. The residual t - offset was within half a step on all 63 comparators (the worst was -0.50 on a comparator placed exactly on a half step, with the tie going down). The 13 codes with valid high all matched the sample three edges earlier. valid rose 70.2 ns after resetn. With cal_en at 0 the trims stayed at zero, sel fell at F6 and valid rose at R9.
+| Case | Trims | First valid | Gated falling edges |
+|---|---|---|---|
+| wake-up, reset released 0.1 ns after R0 | all within half a step (+0.9 gives 1, -0.9 gives -1, +15.4 gives 15, -16.4 gives -16) | R15 | 13 |
+| en falls in the high phase after R9, in the search, and wakes again, released 1.9 ns after R0 | all within half a step | R15 | 13 |
+| en falls in a low phase of conversion, wakes with cal_en at 0 and zero offsets | all zero | R10 | 8 |
+| en falls in a low phase of the settling count, wakes, released 2.3 ns after R0 | all within half a step | R15 | 13 |
+| decisions on vin 150 ps after the strobe | all within half a step | R15 | 13 |
 
-The run of 30 cycles took 6.7 s of CPU (0.22 s a cycle) with the step held to 10 ps. The glue alone, with the douts driven by sources, took 3.4 s (0.11 s a cycle). Most of that is the bridges' work at every time point, so it scales with the number of time points rather than with the logic.
+At each power-down the outputs took their reset values at once (sel 1, cal 0, valid 0, trims zero), and no gated edge came after converting in 27 to 47 cycles of conversion per case. The testbench fails when the enable is tied high (40 gated edges in the last case) and when the capture is delayed by one edge (161 code errors).
+
+The d_cosim glue was run alone in ngspice with the libraries built from commit 44e705b (a scratch deck, not kept): a 200 MHz clock, resetn released 0.1 ns after a rising edge, cal_en at 1, and the 63 douts driven as a random thermometer code that changes 0.8 ns after every rising edge. sel and cal were right at every edge, trim0 and trim40 ended at the values that the douts at F7 to F11 give (15 and 0), valid rose at R15, and all 25 codes with valid high equalled the thermometer count of the sample three rising edges earlier. The run of 40 cycles took 3.9 s.
+
+The wake bench at tt (`signoff sim signoff/shaflash.toml wake --corner tt`, with the libraries built from commit 44e705b, whose logic differs from this revision's in comments only) gave:
+
+| Figure | Logic of 44e705b | CI run of 07f8bbd |
+|---|---|---|
+| wake.wake_ns | 92.0 | 92.0 |
+| wake.code_errors, of 31 codes checked | 0 | 0 |
+| wake.active_mw | 15.14 | 15.14 |
+
+The run took 11.4 minutes of wall time. d_cosim draws no power for the logic, so active_mw can't show the gating. The wake bench was not run at the other corners, and neither were the ramp and the sine.
 
 ## Simulating the reset
 
 The registers have an asynchronous reset, which a simulator runs on the falling edge of resetn. A testbench that holds resetn low from time zero, with no edge and no clock, leaves every output unknown in Icarus. The first Icarus run of the scratch testbench did exactly that. A reset test must therefore assert reset with an edge or run the clock while reset is held, as the converter does while its synchroniser is still counting. Under d_cosim, Verilator starts every register at zero, which equals the reset state, so the outputs are right from the first evaluation.
+
+The gate's latch has no reset and starts unknown in Icarus. It takes the enable, which reset holds at 1, in the first low phase of the clock, so a reset test that runs the clock sees no unknown on the gated clock after that. While the clock is high with the latch unknown, the gated clock is unknown too, but the falling-edge registers are held by the reset. An Icarus run that asserts reset with an edge while the clock is high shows exactly that: the outputs are known at once, the gated clock from the first low phase on, and nothing is unknown after the release (scratch testbench, not kept).
 
 ## Design failures
 
@@ -154,3 +185,7 @@ With all 324 outputs in one dac_bridge array, ngspice-45 crashed while reading t
 ### Icarus could not elaborate the search loop
 
 The first cal_controller indexed the packed trim array with a loop variable on the left-hand side, and thermo_decoder filled one packed array from several always_comb loops. Verilator and Yosys took both, but Icarus refused the first and warned on the second. Both now use generate loops with constant indices, and the group counts are separate signals (run in build/work/logic/iv).
+
+### An instance named cell does not parse
+
+The first clock_gate named its dlclkp instance `cell`, which Verilator and Icarus took, since the instance sits in the branch that they do not read. With SHAFLASH_SKY130_CELLS defined, read_slang in Yosys stopped on it, because cell is a keyword of SystemVerilog configurations. The instance is now gating_cell (run in build/work/gate).
