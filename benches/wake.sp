@@ -1,12 +1,15 @@
-shaflash wake: power-down leakage, wake-up and calibration, then 20 cycles converting a fast tone
+shaflash wake: wake-up at an arbitrary clock phase and calibration, then 20 cycles converting a fast tone
 .include harness.sp
 .include ../circuits/shaflash.sp
 
-.param ten=41.3n
-.param tstop={ten+150n+20*tclk}
+* en rises 1.3 ns after a falling clock edge, with one clock pulse of power-down before it.
+* The control block stops convert_cycles after valid rises; tstop only bounds the run.
+.param ten=6.3n
+.param convert_cycles=20
+.param tstop={45*tclk}
 .tran 100p {tstop}
+.csparam convert_time={convert_cycles*tclk}
 
-* en rises at an arbitrary clock phase after a power-down long enough to read the leakage
 ven en_source 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 vcal_en cal_en_source 0 {vdd}
 
@@ -22,8 +25,10 @@ xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 vali
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(iref) v(vddl)
-+ i(vsupply) i(vrp) i(vrn) i(viref)
+set probes = ( v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin)
++ v(xdut.clkl_1) v(iref) i(vsupply) i(vrp) i(vrn) i(viref) )
+save $probes
+
 * Wake-up and calibration run with ngspice's full truncation control, since with xtrtol=7 a
 * latch's decision within a few mV of threshold can come out either way; conversion then runs
 * with xtrtol=7 again once valid rises.
@@ -32,8 +37,12 @@ stop when v(valid) gt 0.7
 run
 set xtrtol=7
 delete all
+
+* conversion, counted from valid so that a change of latency moves the stop with it
+let valid_at = time[length(time) - 1]
+let stop_at = valid_at + convert_time
+stop when time gt $&stop_at
 resume
-wrdata wake.txt v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdut.clkl_1) v(iref) v(vddl)
-+ i(vsupply) i(vrp) i(vrn) i(viref)
+wrdata wake.txt $probes
 .endc
 .end

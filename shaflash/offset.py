@@ -6,14 +6,19 @@ from . import measure
 from .measure import MeasureError
 
 SLICES = (1, 9, 18, 27, 36, 45, 54, 63)
-SEARCH_DECISIONS, CHECK_DECISIONS = 12, 4
-DECISIONS = SEARCH_DECISIONS + CHECK_DECISIONS
+# decisions of each search before its checks; the search with every trim at zero is scaled
+# for each slice, so its bracket is as fine as its own last move
+SEARCH_DECISIONS = {"after": 8, "before": 6}
+CHECK_DECISIONS = 2
 RESOLUTION = 0.1e-3
+# the sampled inputs may bracket a little wider than the levels that the search set
+BRACKET_MARGIN = 0.05e-3
 # The last decision may move a slice's threshold by up to 0.3 mV, so a 0 above a 1 by less
 # than that is memory within the budget; the checks sit 0.35 mV outside the bracket.
 MEMORY = 0.3e-3
-SEARCH_REACH = 50e-3
-GAIN_SPAN = 20e-3
+# The gain is fitted to the levels that the searches tried within GAIN_SPAN of the tap, which
+# must spread over GAIN_SPREAD at least.
+GAIN_SPAN, GAIN_SPREAD = 20e-3, 2e-3
 # dout is read 1 ns after the bench clock's falling edge, where the bench's search reads it. The
 # latch clock lags the bench clock by up to 0.6 ns, and a decision near threshold can take 1.8 ns
 # at ss_cold, so an earlier instant can catch dout moving.
@@ -37,17 +42,24 @@ def figures(folder):
 
     found, gains = {}, {}
     for phase, (start, stop) in phases.items():
+        searches = SEARCH_DECISIONS[phase]
         edges, checks = decision_edges(record, vdd, start, stop, phase)
         period = float(np.median(np.diff(edges)))
         reads = np.ceil(edges / period) * period + READ_DELAY
         for number in SLICES:
             inputs = sample(record, f"v(vin{number})", edges) - sample(record, f"v(xdut.tap{number})", edges)
             decisions = sample(record, f"v(xdut.dout{number - 1})", reads) > vdd / 2
-            agree_with_search(sample(record, f"v(vin{number}_source)", edges), decisions, number, phase)
-            found[phase, number] = threshold(inputs, decisions, checks, f"slice {number} {phase} calibration")
+            levels = sample(record, f"v(vin{number}_source)", edges)
+            agree_with_search(levels, decisions, number, phase, searches)
+            resolution = RESOLUTION + BRACKET_MARGIN
+            if phase == "before":
+                resolution = max(RESOLUTION, abs(levels[searches - 1] - levels[searches - 2])) + BRACKET_MARGIN
+            found[phase, number] = threshold(inputs, decisions, checks, f"slice {number} {phase} calibration", resolution)
             outputs = (sample(record, f"v(xdut.xc{number}.outp)", edges - OUTPUT_LEAD)
                        - sample(record, f"v(xdut.xc{number}.outn)", edges - OUTPUT_LEAD))
-            gains.setdefault(number, []).append((inputs[~checks], outputs[~checks]))
+            # the first trial follows the switch back to vin by a strobe, so its output is left out
+            fitted = ~checks & (np.arange(edges.size) > 0)
+            gains.setdefault(number, []).append((inputs[fitted], outputs[fitted]))
 
     result = {}
     for phase in phases:
@@ -81,32 +93,35 @@ def decision_edges(record, vdd, start, stop, phase):
     """Strobe edges of one search, and which of them are the checks at the end."""
     from .post import rising_edges
 
+    searches = SEARCH_DECISIONS[phase]
+    decisions = searches + CHECK_DECISIONS
     edges = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, start)
     edges = edges[edges < stop]
     trial = sample(record, "v(trial)", edges) > 0.5
-    if np.count_nonzero(trial) != DECISIONS:
-        raise MeasureError(f"the search {phase} calibration made {np.count_nonzero(trial)} decisions, not {DECISIONS}")
+    if np.count_nonzero(trial) != decisions:
+        raise MeasureError(f"the search {phase} calibration made {np.count_nonzero(trial)} decisions, not {decisions}")
     edges = edges[trial]
     checks = sample(record, "v(check)", edges) > 0.5
-    if not np.array_equal(checks, np.arange(DECISIONS) >= SEARCH_DECISIONS):
+    if not np.array_equal(checks, np.arange(decisions) >= searches):
         raise MeasureError(f"the search {phase} calibration does not end with its {CHECK_DECISIONS} checks")
     return edges, checks
 
 
-def agree_with_search(levels, decisions, number, phase):
+def agree_with_search(levels, decisions, number, phase, searches):
     """The search stepped down after each 1 and up after each 0 that we read."""
-    moves = np.diff(levels[:SEARCH_DECISIONS])
-    expected = np.where(decisions[:SEARCH_DECISIONS - 1], -1, 1)
+    moves = np.diff(levels[:searches])
+    expected = np.where(decisions[:searches - 1], -1, 1)
     if np.any(np.sign(moves) != expected):
         step = int(np.flatnonzero(np.sign(moves) != expected)[0])
         raise MeasureError(f"slice {number} {phase} calibration: the search read decision {step} otherwise than the record")
 
 
-def threshold(inputs, decisions, checks, name):
+def threshold(inputs, decisions, checks, name, resolution=RESOLUTION + BRACKET_MARGIN):
     """Midway between the highest input decided 0 and the lowest decided 1.
 
     Every decision must agree with one threshold to within MEMORY; a 1 further below a 0 is a
     slice that is not monotonic in its input, and the checks must land on the expected side.
+    The bracket must be within resolution.
     """
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
@@ -115,14 +130,14 @@ def threshold(inputs, decisions, checks, name):
         raise MeasureError(f"{name}: the decisions do not match the inputs")
     searched = decisions[~checks]
     if searched.all() or not searched.any():
-        raise MeasureError(f"{name}: the threshold lies beyond the search, {1e3 * SEARCH_REACH:g} mV either side of the tap")
+        raise MeasureError(f"{name}: the threshold lies beyond the search")
     if not checks.any() or decisions[checks].all() or not decisions[checks].any():
         raise MeasureError(f"{name}: the checks do not straddle the threshold")
     low, high = inputs[~decisions].max(), inputs[decisions].min()
     if low - high > MEMORY:
         raise MeasureError(f"{name}: decisions not monotonic in the input, a 0 at {1e3 * low:+.3f} mV "
                            f"and a 1 at {1e3 * high:+.3f} mV")
-    if high - low > RESOLUTION:
+    if high - low > resolution:
         raise MeasureError(f"{name}: the threshold is only known within {1e3 * (high - low):.3f} mV")
     return 0.5 * (low + high)
 
@@ -150,6 +165,6 @@ def preamp_gain(inputs, outputs):
     """Slope of the preamp's differential output against its input within GAIN_SPAN of zero."""
     inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
     near = np.abs(inputs) <= GAIN_SPAN
-    if np.count_nonzero(near) < 4 or np.ptp(inputs[near]) < GAIN_SPAN / 2:
+    if np.count_nonzero(near) < 4 or np.ptp(inputs[near]) < GAIN_SPREAD:
         raise MeasureError("too few search levels near the tap to fit the preamp gain")
     return float(np.polyfit(inputs[near], outputs[near], 1)[0])

@@ -22,6 +22,12 @@ READ_BEFORE = 0.4e-9
 # The comparators sample the input about 0.15 to 0.25 ns before the clock edge (preamp and switch).
 APERTURE_DELAYS = np.arange(0, 601e-12, 10e-12)
 SINE_SAMPLES, SINE_CYCLES = 128, 61
+COMPARATORS = 63
+# Power-down is read over whole clock cycles from STANDBY_SETTLE on, after the clock's first
+# edges; its two halves must agree within STANDBY_DRIFT (or STANDBY_DRIFT_SHARE of the current).
+STANDBY_SETTLE = 5e-9
+STANDBY_CYCLES = 4
+STANDBY_DRIFT, STANDBY_DRIFT_SHARE = 0.2e-6, 0.02
 
 
 def read_record(path):
@@ -85,6 +91,56 @@ def average(record, expression, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+def pin_currents(record):
+    """Current into the converter at each supply and reference pin, and the iref pin's voltage."""
+    return {"supply": -column(record, "i(vsupply)"), "vrefp": -column(record, "i(vrp)"),
+            "vrefn": -column(record, "i(vrn)"), "iref": column(record, "i(viref)")}
+
+
+def standby(folder):
+    vdd, _, _ = conditions()
+    record = read_record(folder / "standby.txt")
+    if np.max(column(record, "v(en)")) > vdd / 2:
+        raise MeasureError("en rose during the standby record")
+
+    # Whole clock cycles, so that the charge each edge couples in and out cancels. Each
+    # bound lies a quarter period after a rising edge, clear of both edges' spikes.
+    edges = rising_edges(record, "v(clk)", vdd / 2, after=STANDBY_SETTLE)
+    if edges.size >= 2:
+        edges = edges + 0.25 * float(np.median(np.diff(edges)))
+        edges = edges[edges < record["time"][-1]]
+    cycles = (edges.size - 1) // 2 * 2
+    if cycles < STANDBY_CYCLES:
+        raise MeasureError(f"fewer than {STANDBY_CYCLES} clock cycles after {STANDBY_SETTLE * 1e9:g} ns")
+    start, middle, stop = edges[0], edges[cycles // 2], edges[cycles]
+
+    pins = pin_currents(record)
+    figures = {"pd_ua": 0.0}
+    halves = [0.0, 0.0]
+    for name, current in pins.items():
+        value = average(record, current, start, stop)
+        figures["pd_ua"] += abs(value) * 1e6
+        figures[f"pd_{name}_ua"] = value * 1e6
+        for half, (begin, end) in enumerate(((start, middle), (middle, stop))):
+            halves[half] += abs(average(record, current, begin, end))
+    figures["pd_iref_v"] = average(record, column(record, "v(iref)"), start, stop)
+    figures["pd_vddl_v"] = average(record, column(record, "v(vddl)"), start, stop)
+    figures["pd_drift_ua"] = (halves[1] - halves[0]) * 1e6
+    if abs(halves[1] - halves[0]) > max(STANDBY_DRIFT, STANDBY_DRIFT_SHARE * figures["pd_ua"] * 1e-6):
+        raise MeasureError(f"the power-down current has not settled: {halves[0] * 1e6:.3f} uA, then "
+                           f"{halves[1] * 1e6:.3f} uA over the window's two halves")
+
+    # an output latch left half-way draws current through both its stages
+    inside = (record["time"] >= start) & (record["time"] <= stop)
+    for index in range(COMPARATORS):
+        levels = column(record, f"v(xdut.dout{index})")[inside]
+        if np.any((levels > 0.1 * vdd) & (levels < 0.9 * vdd)):
+            raise MeasureError(f"dout{index} sits between the rails at power-down, "
+                               f"{levels.min():.3f} to {levels.max():.3f} V")
+    figures["cycles"] = cycles
+    return figures
+
+
 def wake(folder):
     vdd, vrefp, vrefn = conditions()
     record = read_record(folder / "wake.txt")
@@ -92,25 +148,15 @@ def wake(folder):
     valid_rise = measure.crossing(record["time"], column(record, "v(valid)"), vdd / 2, after=en_rise)
     figures = {"wake_ns": measure.wake_time(en_rise, valid_rise) * 1e9}
 
-    # pin currents into the converter
-    supply, top, bottom = -column(record, "i(vsupply)"), -column(record, "i(vrp)"), -column(record, "i(vrn)")
-    reference = column(record, "i(viref)")
-    if en_rise < 25e-9:
-        raise MeasureError("the power-down before en rises is too short to read the leakage")
-    start, stop = en_rise - 20e-9, en_rise - 1e-9
-    # the DC current of each pin; clock edges couple charge in and out that averages away
-    pins = {name: average(record, current, start, stop) for name, current in
-            (("supply", supply), ("vrefp", top), ("vrefn", bottom), ("iref", reference))}
-    figures["pd_ua"] = sum(abs(current) for current in pins.values()) * 1e6
-    figures.update({f"pd_{name}_ua": current * 1e6 for name, current in pins.items()})
-    figures["pd_iref_v"] = average(record, column(record, "v(iref)"), start, stop)
-
     edges, codes, valid = code_stream(record, vdd, after=en_rise)
-    power = vdd * supply + vrefp * top + vrefn * bottom + column(record, "v(iref)") * reference
+    pins = pin_currents(record)
+    power = (vdd * pins["supply"] + vrefp * pins["vrefp"] + vrefn * pins["vrefn"]
+             + column(record, "v(iref)") * pins["iref"])
+    # the active power comes from the last whole cycles, all of them converting
     cycles = 16
-    if edges.size < cycles + LATENCY:
-        raise MeasureError("too few cycles to average the active power")
-    last = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, after=en_rise)[-cycles - 1:]
+    last = rising_edges(record, "v(xdut.clkl_1)", vdd / 2, after=valid_rise)[-cycles - 1:]
+    if last.size < cycles + 1:
+        raise MeasureError(f"fewer than {cycles} clock cycles after valid rises to average the active power")
     figures["active_mw"] = average(record, power, last[0], last[-1]) * 1e3
 
     # valid rides with the code, so it marks the converted samples
@@ -163,7 +209,7 @@ def sine(folder):
     return {"sndr_db": sndr, "enob_bits": (sndr - 1.76) / 6.02, "tap32_swing_mv": swing * 1e3}
 
 
-BENCHES = {"wake": wake, "ramp": ramp, "offset": offset_bench.figures, "sine": sine}
+BENCHES = {"standby": standby, "wake": wake, "ramp": ramp, "offset": offset_bench.figures, "sine": sine}
 
 
 def main(argv):

@@ -10,12 +10,13 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 PERIOD = 5e-9
 CODE = 50e-6
-STEPS = (460, 250, 136, 74, 40, 22, 12, 7, 4, 2, 1, 1)
+MOVES = {"after": (128, 64, 32, 16, 8, 4, 2), "before": (32, 16, 8, 4, 2)}
 MARGIN = 7
+STEP_LOW, STEP_HIGH = 0.8e-3, 4.4e-3
 TAPS = {number: 0.100 + number * 0.008 for number in offset.SLICES}
 # cycles of the two wakes: en rises, the search starts, en falls
-AFTER = (1, 15, 34)
-BEFORE = (38, 49, 68)
+AFTER = (1, 14, 25)
+BEFORE = (26, 34, 43)
 
 
 @pytest.fixture(autouse=True)
@@ -25,46 +26,51 @@ def conditions(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VREFN", "0.100")
 
 
-def search(decide):
-    """Trial codes of the bench's search and its checks, for a slice that decides with decide(code)."""
-    code, low, high, trials, decisions = 0, -2048, 2047, [], []
-    for step in STEPS:
+def search(decide, moves, centre=0.0, scale=1):
+    """Trial codes and decisions of the bench's search and its two checks, and its bracket."""
+    code, low, high, trials, decisions = centre, None, None, [], []
+    for index in range(len(moves) + 1):
         trials.append(code)
         decisions.append(decide(code))
         if decisions[-1]:
-            high = min(high, code)
-            code -= step
+            high = code if high is None else min(high, code)
         else:
-            low = max(low, code)
-            code += step
-    trials += [low - MARGIN, high + MARGIN, high + MARGIN, low - MARGIN]
-    return trials, decisions + [decide(code) for code in trials[-4:]]
+            low = code if low is None else max(low, code)
+        if index < len(moves):
+            code += -moves[index] * scale if decisions[-1] else moves[index] * scale
+    low, high = low or 0.0, high or 0.0
+    trials += [low - MARGIN, high + MARGIN]
+    return trials, decisions + [decide(code) for code in trials[-2:]], low, high
 
 
-def phase_columns(times, phase, slices, gains):
-    """Columns of one wake: each slice's search about its own threshold, from its own decide function."""
+def prior(low, high, trim):
+    """Centre and scale of the search with every trim at zero, as the bench sets them."""
+    spread = (abs(trim) * (STEP_HIGH - STEP_LOW) / 2 + 1e-3) / CODE
+    scale = max(1, int(np.ceil(spread / sum(MOVES["before"]))))
+    return (low + high) / 2 - trim * (STEP_HIGH + STEP_LOW) / 2 / CODE, scale
+
+
+def phase_columns(times, phase, searches, gains):
+    """Columns of one wake: each slice's trials (codes) and decisions, held from one change to the next."""
     _, first, _ = phase
-    changes = (first + np.arange(17)) * PERIOD + 0.35e-9
+    count = len(next(iter(searches.values()))[0])
+    changes = (first + np.arange(count + 1)) * PERIOD + 0.35e-9
     strobes = changes + 2.15e-9
+    held = np.searchsorted(changes, times, side="right") - 1
+    shown = np.searchsorted(strobes + 0.7e-9, times, side="right") - 1
     columns = {}
-    for number, decide in slices.items():
-        trials, decisions = search(decide)
-        levels = np.array(trials + [0]) * CODE
+    for number, (trials, decisions) in searches.items():
+        levels = np.array(list(trials) + [trials[-1]]) * CODE
         decisions = np.array(decisions, dtype=float)
-        held = np.searchsorted(changes, times, side="right") - 1
-        inside = (held >= 0) & (held < 16)
-        level = np.where(held >= 0, levels[np.clip(held, 0, 16)], 0.0)
-        shown = np.searchsorted(strobes + 0.7e-9, times, side="right") - 1
-        dout = np.where((shown >= 0) & (shown < 16), decisions[np.clip(shown, 0, 15)], 0.0) * VDD
-        differential = gains[number] * np.clip(level, -0.05, 0.05)
-        columns[number] = (level, dout, differential, inside)
-    trial = np.where((np.searchsorted(changes, times, side="right") - 1 >= 0)
-                     & (np.searchsorted(changes, times, side="right") - 1 < 16), 1.0, 0.0)
-    check = np.where(np.isin(np.searchsorted(changes, times, side="right") - 1, [12, 13, 14, 15]), 1.0, 0.0)
+        level = np.where(held >= 0, levels[np.clip(held, 0, count)], 0.0)
+        dout = np.where((shown >= 0) & (shown < count), decisions[np.clip(shown, 0, count - 1)], 0.0) * VDD
+        columns[number] = (level, dout, gains[number] * np.clip(level, -0.05, 0.05))
+    trial = ((held >= 0) & (held < count)).astype(float)
+    check = ((held >= count - 2) & (held < count)).astype(float)
     return columns, trial, check
 
 
-def offset_record(after, before, trims=None, gains=None, step=50e-12):
+def offset_record(after, before, trims=None, gains=None, step=50e-12, moves_after=MOVES["after"]):
     """A record of the offset bench; after and before map each slice to its decide function."""
     trims = trims or {number: 0 for number in offset.SLICES}
     gains = gains or {number: 4.0 for number in offset.SLICES}
@@ -74,7 +80,13 @@ def offset_record(after, before, trims=None, gains=None, step=50e-12):
         en[(times > start * PERIOD) & (times < stop * PERIOD)] = VDD
     record = {"time": times, "v(en)": en,
               "v(xdut.clkl_1)": np.where((times / PERIOD) % 1.0 >= 0.5, VDD, 0.0)}
-    phases = [phase_columns(times, AFTER, after, gains), phase_columns(times, BEFORE, before, gains)]
+    searches_after, searches_before = {}, {}
+    for number in offset.SLICES:
+        trials, decisions, low, high = search(after[number], moves_after)
+        searches_after[number] = (trials, decisions)
+        centre, scale = prior(low, high, trims[number])
+        searches_before[number] = search(before[number], MOVES["before"], centre, scale)[:2]
+    phases = [phase_columns(times, AFTER, searches_after, gains), phase_columns(times, BEFORE, searches_before, gains)]
     in_after = times < BEFORE[0] * PERIOD
     record["v(trial)"] = np.where(in_after, phases[0][1], phases[1][1])
     record["v(check)"] = np.where(in_after, phases[0][2], phases[1][2])
@@ -112,30 +124,39 @@ def uniform(threshold):
 def test_thresholds_and_worst_slices(tmp_path):
     after = uniform(0.4e-3)
     after[27] = at(-2.93e-3)
-    before = uniform(-1.1e-3)
+    before = uniform(0.3e-3)
+    before[27] = at(-2.21e-3)
+    # a trim of -7 predicts slice 63 near 18.6 mV with cal_en low, so its search is scaled
     before[63] = at(17.38e-3)
-    write_record(tmp_path, offset_record(after, before))
+    trims = {number: 0 for number in offset.SLICES}
+    trims[63] = -7
+    write_record(tmp_path, offset_record(after, before, trims))
     figures = offset.figures(tmp_path)
     assert figures["after_tap27_mv"] == pytest.approx(-2.93, abs=0.05)
     assert figures["after_tap1_mv"] == pytest.approx(0.4, abs=0.05)
     assert figures["after_mv"] == pytest.approx(2.93, abs=0.05)
-    assert figures["before_tap63_mv"] == pytest.approx(17.38, abs=0.05)
-    assert figures["before_mv"] == pytest.approx(17.38, abs=0.05)
-    assert figures["phase_gap_mv"] == pytest.approx(16.98, abs=0.1)
+    assert figures["before_tap1_mv"] == pytest.approx(0.3, abs=0.05)
+    assert figures["before_tap63_mv"] == pytest.approx(17.38, abs=0.25)
+    assert figures["before_mv"] == pytest.approx(17.38, abs=0.25)
+    assert figures["phase_gap_mv"] == pytest.approx(0.72, abs=0.1)
 
 
 def test_worst_slice_in_the_other_order(tmp_path):
     after = uniform(-0.4e-3)
     after[1] = at(2.93e-3)
     after[63] = at(-1.5e-3)
-    before = uniform(1.1e-3)
+    before = uniform(-0.3e-3)
+    before[1] = at(2.9e-3)
+    before[63] = at(-1.4e-3)
     before[9] = at(-17.38e-3)
-    write_record(tmp_path, offset_record(after, before))
+    trims = {number: 0 for number in offset.SLICES}
+    trims[9] = 7
+    write_record(tmp_path, offset_record(after, before, trims))
     figures = offset.figures(tmp_path)
     assert figures["after_mv"] == pytest.approx(2.93, abs=0.05)
-    assert figures["after_tap63_mv"] == pytest.approx(-1.5, abs=0.05)
-    assert figures["before_mv"] == pytest.approx(17.38, abs=0.05)
-    assert figures["before_tap9_mv"] == pytest.approx(-17.38, abs=0.05)
+    assert figures["after_tap63_mv"] == pytest.approx(-1.5, abs=0.06)
+    assert figures["before_mv"] == pytest.approx(17.38, abs=0.25)
+    assert figures["before_tap9_mv"] == pytest.approx(-17.38, abs=0.25)
 
 
 def test_trim_step_and_preamp_gain(tmp_path):
@@ -153,7 +174,7 @@ def test_trim_step_and_preamp_gain(tmp_path):
     figures = offset.figures(tmp_path)
     assert figures["trim_tap9"] == 3
     assert figures["trim_tap45"] == -5
-    assert figures["trim_step_mv"] == pytest.approx(1.5, abs=0.03)
+    assert figures["trim_step_mv"] == pytest.approx(1.5, abs=0.05)
     assert figures["preamp_gain_min"] == pytest.approx(3.5, rel=0.01)
     assert figures["preamp_gain_max"] == pytest.approx(4.6, rel=0.01)
     assert figures["phase_gap_mv"] == pytest.approx(0.0, abs=0.06)
@@ -197,7 +218,7 @@ def test_a_check_on_the_wrong_side_is_refused(tmp_path):
     def late(code):
         calls["count"] += 1
         # the search itself is clean, the check 0.35 mV below the threshold reads 1
-        return code * CODE > 0.4e-3 or (calls["count"] > 12 and code * CODE > 0.0)
+        return code * CODE > 0.4e-3 or (calls["count"] > 6 and code * CODE > -0.1e-3)
 
     before[54] = late
     write_record(tmp_path, offset_record(uniform(0.0), before))
@@ -207,7 +228,7 @@ def test_a_check_on_the_wrong_side_is_refused(tmp_path):
 
 def test_a_threshold_beyond_the_search_is_refused(tmp_path):
     after = uniform(0.0)
-    after[18] = at(60e-3)
+    after[18] = at(13e-3)
     write_record(tmp_path, offset_record(after, uniform(0.0)))
     with pytest.raises(MeasureError, match="beyond the search"):
         offset.figures(tmp_path)
@@ -215,9 +236,26 @@ def test_a_threshold_beyond_the_search_is_refused(tmp_path):
 
 def test_a_short_search_is_refused(tmp_path):
     record = offset_record(uniform(0.0), uniform(0.0))
-    record["v(trial)"][record["time"] > (BEFORE[1] + 10) * PERIOD] = 0.0
+    record["v(trial)"][record["time"] > (BEFORE[1] + 5) * PERIOD] = 0.0
     write_record(tmp_path, record)
     with pytest.raises(MeasureError, match="decisions"):
+        offset.figures(tmp_path)
+
+
+def test_a_coarse_bracket_after_calibration_is_refused(tmp_path):
+    write_record(tmp_path, offset_record(uniform(0.4e-3), uniform(0.4e-3), moves_after=(128, 64, 32, 16, 8, 4, 4)))
+    with pytest.raises(MeasureError, match="within"):
+        offset.figures(tmp_path)
+
+
+def test_a_trim_that_predicts_wrongly_leaves_the_threshold_beyond_the_search(tmp_path):
+    # a trim of +2 predicts about -5 mV with cal_en low, and the search reaches 6.2 mV either side
+    trims = {number: 0 for number in offset.SLICES}
+    trims[45] = 2
+    before = uniform(0.4e-3)
+    before[45] = at(2.5e-3)
+    write_record(tmp_path, offset_record(uniform(0.4e-3), before, trims))
+    with pytest.raises(MeasureError, match="slice 45 before calibration"):
         offset.figures(tmp_path)
 
 
@@ -239,3 +277,11 @@ def test_a_bad_record_is_refused(tmp_path, case):
 def test_a_missing_record_is_refused(tmp_path):
     with pytest.raises(MeasureError):
         offset.figures(tmp_path)
+
+
+def test_preamp_gain_needs_spread_levels():
+    inputs = np.array([0.1, 0.4, 0.7, 1.0, 1.3]) * 1e-3
+    with pytest.raises(MeasureError, match="too few"):
+        offset.preamp_gain(inputs, 3.0 * inputs)
+    inputs = np.array([-1.2, -0.3, 0.4, 1.1, 2.5]) * 1e-3
+    assert offset.preamp_gain(inputs, 3.0 * inputs + 0.01) == pytest.approx(3.0)

@@ -87,27 +87,25 @@ def test_wake_figures_from_a_synthetic_record(tmp_path):
     figures = post.wake(tmp_path)
     first_valid = edges[20 + 3] + 0.3e-9
     assert figures["wake_ns"] == pytest.approx((first_valid - 41.3e-9) * 1e9, abs=0.05)
-    assert figures["pd_ua"] == pytest.approx(3 + 1 + 1 + 0.5, rel=1e-3)
-    assert figures["pd_vrefn_ua"] == pytest.approx(-1, rel=1e-3)
+    assert "pd_ua" not in figures
     assert figures["active_mw"] == pytest.approx((VDD * 4e-3 + VREFP * 1e-3 - VREFN * 1e-3 + 0.6 * 20e-6) * 1e3, rel=1e-3)
     assert figures["code_errors"] == 1
     assert figures["codes_checked"] == len(codes)
 
 
-def test_power_down_current_is_the_dc_current_of_each_pin(tmp_path):
-    codes = [5, 60, 31, 32, 0, 63, 17, 44, 9, 50, 22, 40, 3, 58, 27, 36]
-    columns, edges = converter_record(codes, start_edge=20, en_rise=41.3e-9)
+def test_wake_refuses_too_few_cycles_after_valid(tmp_path):
+    codes = list(range(10, 26))
+    columns, _ = converter_record(codes, start_edge=20, en_rise=41.3e-9)
     times = columns["time"]
-    lsb = (VREFP - VREFN) / 64
-    columns["v(vin)"] = steps(times, np.concatenate([[0.0], edges[20:20 + len(codes)] - PERIOD / 2]), [VREFN] + [VREFN + (code + 0.5) * lsb for code in codes])
+    columns["v(vin)"] = np.full(times.size, 0.3)
     columns["v(iref)"] = np.full(times.size, 0.6)
-    # 2 uA of leakage under +-0.5 mA of charge pushed in and out by clock edges
-    ripple = 0.5e-3 * np.sin(2 * np.pi * times / 1e-9)
-    columns["i(vsupply)"] = np.where(times > 41.3e-9, -4e-3, -2e-6 + ripple)
-    for name in ("i(vrp)", "i(vrn)", "i(viref)"):
-        columns[name] = np.zeros(times.size)
-    write_record(tmp_path / "wake.txt", columns)
-    assert post.wake(tmp_path)["pd_ua"] == pytest.approx(2.0, abs=0.05)
+    for name in ("i(vsupply)", "i(vrp)", "i(vrn)", "i(viref)"):
+        columns[name] = np.full(times.size, -1e-3)
+    # cut the record 10 cycles after valid rises
+    keep = times < (20 + 3 + 10.5) * PERIOD
+    write_record(tmp_path / "wake.txt", {name: values[keep] for name, values in columns.items()})
+    with pytest.raises(MeasureError, match="active power"):
+        post.wake(tmp_path)
 
 
 def test_wake_refuses_a_record_without_a_wake_up(tmp_path):
@@ -186,3 +184,79 @@ def test_sine_refuses_a_record_without_the_tap(tmp_path):
     write_record(tmp_path / "sine.txt", columns)
     with pytest.raises(MeasureError):
         post.sine(tmp_path)
+
+
+def standby_record(supply=-3e-6, vrefp=-1e-6, vrefn=1e-6, iref=0.5e-6, stop=40e-9, step=10e-12):
+    """Pin currents of a powered-down converter, each ammeter's sign as in the harness, clock rising at 2.5 + 5k ns."""
+    times = np.arange(0, stop + step / 2, step)
+    phase = (times / PERIOD) % 1.0
+    columns = {"time": times, "v(clk)": np.where((phase >= 0.5) & (times > PERIOD / 2), VDD, 0.0),
+               "v(en)": np.zeros(times.size), "v(iref)": np.full(times.size, 1.79), "v(vddl)": np.full(times.size, 0.2)}
+    for name, value in (("i(vsupply)", supply), ("i(vrp)", vrefp), ("i(vrn)", vrefn), ("i(viref)", iref)):
+        columns[name] = np.full(times.size, value)
+    for index in range(63):
+        columns[f"v(xdut.dout{index})"] = np.full(times.size, VDD if index % 9 == 8 else 0.0)
+    return columns
+
+
+def test_standby_adds_the_magnitude_of_each_pin_current(tmp_path):
+    write_record(tmp_path / "standby.txt", standby_record())
+    figures = post.standby(tmp_path)
+    assert figures["pd_ua"] == pytest.approx(3 + 1 + 1 + 0.5, rel=1e-6)
+    assert figures["pd_supply_ua"] == pytest.approx(3, rel=1e-6)
+    assert figures["pd_vrefp_ua"] == pytest.approx(1, rel=1e-6)
+    assert figures["pd_vrefn_ua"] == pytest.approx(-1, rel=1e-6)
+    assert figures["pd_iref_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["pd_iref_v"] == pytest.approx(1.79)
+    assert figures["cycles"] % 2 == 0 and figures["cycles"] >= 4
+
+
+def test_standby_current_ignores_the_charge_of_clock_edges(tmp_path):
+    columns = standby_record(supply=-2e-6, vrefp=0.0, vrefn=0.0, iref=0.0)
+    times = columns["time"]
+    # 0.5 mA spikes of 25 fC at every clock edge, in at the rising edge and out at the falling one
+    width = 20e-12
+    for edge in (np.arange(8) + 0.5) * PERIOD:
+        for centre, sign in ((edge, -1), (edge + PERIOD / 2, 1)):
+            columns["i(vsupply)"] = columns["i(vsupply)"] + sign * 0.5e-3 * np.exp(-0.5 * ((times - centre) / width) ** 2)
+    write_record(tmp_path / "standby.txt", columns)
+    assert post.standby(tmp_path)["pd_ua"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_standby_refuses_a_current_still_settling(tmp_path):
+    columns = standby_record()
+    columns["i(vsupply)"] = -3e-6 - 20e-6 * np.exp(-columns["time"] / 10e-9)
+    write_record(tmp_path / "standby.txt", columns)
+    with pytest.raises(MeasureError, match="settled"):
+        post.standby(tmp_path)
+
+
+def test_standby_refuses_an_output_latch_half_way(tmp_path):
+    columns = standby_record()
+    columns["v(xdut.dout40)"] = np.full(columns["time"].size, 0.9)
+    write_record(tmp_path / "standby.txt", columns)
+    with pytest.raises(MeasureError, match="dout40"):
+        post.standby(tmp_path)
+
+
+def test_standby_refuses_en_high(tmp_path):
+    columns = standby_record()
+    columns["v(en)"] = np.where(columns["time"] > 30e-9, VDD, 0.0)
+    write_record(tmp_path / "standby.txt", columns)
+    with pytest.raises(MeasureError, match="en rose"):
+        post.standby(tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["i(viref)", "v(xdut.dout62)", "v(clk)"])
+def test_standby_refuses_a_record_without_a_probe(tmp_path, missing):
+    columns = standby_record()
+    del columns[missing]
+    write_record(tmp_path / "standby.txt", columns)
+    with pytest.raises(MeasureError):
+        post.standby(tmp_path)
+
+
+def test_standby_refuses_a_short_record(tmp_path):
+    write_record(tmp_path / "standby.txt", standby_record(stop=25e-9))
+    with pytest.raises(MeasureError, match="clock cycles"):
+        post.standby(tmp_path)

@@ -17,9 +17,9 @@ run at tt drew 13.2 mW.
 With clk running at power-down, every clock edge pushes about 25 fC into and out of vdd through the
 clock driver's input gate, which shows as spikes of +-0.5 mA. The first post-processing averaged the
 magnitude of each pin's current and read 5.6 uA at tt, almost all of it these spikes. The power-down
-current is a DC figure, so the post-processing now takes the average current of each pin over 19 ns and
-adds the magnitudes (0.1 uA at tt). tests/test_post.py holds a record with such spikes over 2 uA of
-leakage.
+current is a DC figure, so the post-processing takes the average current of each pin and adds the
+magnitudes (0.1 uA at tt in the wake bench of that revision). It now averages over whole clock cycles
+of the standby bench (below). tests/test_post.py holds a record with such spikes over 2 uA of leakage.
 
 ## Offset ramps with flat parts
 
@@ -257,3 +257,70 @@ after the configuration's options. With it the offset bench gives 1.04 to 1.08 m
 tt and 0.64 and 0.93 mV in samples 1 and 2 at ss_hot (`signoff sim signoff/shaflash.toml offset
 --corner tt --samples 3`, and `--corner ss_hot --samples 2`), and the bias bench 0.21% at ss_hot.
 
+
+## Power-down current from its own bench
+
+pd_current is read from the standby bench, which holds the whole converter powered down with the
+clock running and averages each pin's current over whole clock cycles of the transient. Two things
+went wrong in its first runs at ff_hot (`signoff sim signoff/shaflash.toml standby --corner ff_hot`).
+
+The operating point needed dynamic gmin stepping and came out with every NOR output latch half-way,
+dout and qb both at 0.93 V on a 1.98 V supply, which no operation can leave behind. The transient
+resolves them within 0.7 ns, to 0 in every slice, while the same deck with the planted fault's patch
+started from a different point with 42 of the 63 douts high. The deck therefore records every dout,
+and the measurement refuses a record in which one of them lies between 10% and 90% of vdd inside its
+window, as it refuses a current that still drifts between the window's two halves.
+
+With the trapezoidal rule the supply current rang from one timepoint to the next by about
++-100 uA, and the averages of single clock cycles scattered from 8.2 to 11.4 uA, so two 10 ns halves
+read 10.5 and 10.1 uA. The full truncation control alone did not help (10.9 and 10.2 uA). With Gear
+integration and the full truncation control every cycle reads 9.64 to 9.69 uA from the first one on,
+so the deck sets both (the power-down transient is cheap) and stops at 30 ns, with a window of four
+cycles from 8.75 ns. Each bound of the window lies a quarter period after a rising clock edge, because
+a bound on an edge cuts that edge's charge in half.
+
+| Run at ff_hot | Integration | Window | pd_ua |
+|---|---|---|---|
+| standby as committed | Gear, full control | 8.75 to 28.75 ns | 9.75 uA (supply pin 9.65 uA) |
+| standby with the planted fault (plain pfet_01v8 head switch) | Gear, full control | 8.75 to 28.75 ns | 78.3 uA |
+| standby, first deck | trapezoidal, xtrtol=7 | 13.75 to 38.75 ns | 10.5 uA |
+| standby with the planted fault, first deck | trapezoidal, xtrtol=7 | 13.75 to 38.75 ns | 79.2 uA |
+| standby | trapezoidal, full control | 8.75 to 28.75 ns | 10.5 uA |
+| wake, CI run of 07f8bbd | trapezoidal, xtrtol=7 | 19 ns before en | 10.48 uA |
+
+The trapezoidal figures lie about 0.8 uA above the Gear figures in both the design and the fault, so
+the wake bench's old reading carried the same integration error. The vrefp pin carries 0.085 uA,
+vrefn -0.015 uA and iref 1.5 nA at 1.98 V.
+
+## Shorter wake and offset benches
+
+The wake bench kept 41 ns of power-down only to read the leakage, and ran 32 cycles after valid rose.
+It now raises en 1.3 ns after the falling clock edge at 5 ns, the same phase as before, and its control
+block stops 20 cycles after valid rises, so a change of the logic's latency moves the stop with it. At
+tt the run took 39.7 cycles and 505 s of CPU against 58 cycles and about 17 minutes, and gave the same
+wake_ns (92.0 ns), 0 code errors in 20 codes and 15.18 mW.
+
+The offset bench took 69 cycles: two wakes of 13 and 7 cycles before sel falls, 16 decisions in each
+search, and idle cycles around both. It now takes 39.2 cycles. The control block raises and drops en
+itself, starts each search on the first strobe at least 0.5 ns after sel falls, and keeps en low for
+one cycle between the two wakes. The search after calibration halves a move of 6.4 mV eight times
+from the tap, which reaches 12.7 mV and brackets the threshold within 0.1 mV. The search with every
+trim at zero starts at the first threshold less the trim times 2.6 mV and takes 6 decisions whose moves
+are scaled for each slice, so that they cover 0.8 to 4.4 mV a trim step. Each search ends with two
+checks 0.35 mV outside its bracket instead of four. A threshold beyond either search, or a check on the
+wrong side, fails the run as before.
+
+At tt without mismatch (`signoff sim signoff/shaflash.toml offset --corner tt --samples 0`) the new
+bench gives thresholds within 0.08 mV of the old one's, in 122 s of CPU against 170 s:
+
+| Figure | Old bench | New bench |
+|---|---|---|
+| after_mv | 0.763 mV | 0.802 mV |
+| before_mv | 0.763 mV | 0.753 mV |
+| largest difference of a slice's threshold, after / before | | 0.076 / 0.075 mV |
+| preamp_gain_min, max | 3.019, 3.127 | 3.019, 3.128 |
+| trims | all 0 | all 0 |
+
+The preamp's gain is now fitted to levels that spread over at least 2 mV, because the searches no
+longer swing 23 mV from the tap, and the first trial of each search is left out of the fit, as it comes
+one strobe after the switch back to vin.
