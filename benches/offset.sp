@@ -8,7 +8,7 @@ shaflash offset: eight slices on their own inputs, each threshold found by a sea
 
 * The control block raises en, searches once sel falls, drops en with cal_en, and raises
 * en again one cycle later for the search with every trim at zero. The run ends with the
-* last decision, near 39 cycles; tstop only bounds it.
+* last decision, 38 to 39 cycles; tstop only bounds it.
 .param tstop={44*tclk}
 .csparam tstop={tstop}
 .csparam tclk={tclk}
@@ -77,20 +77,19 @@ save $probes
 unset xtrtol
 
 * Search moves in codes of 50 uV. After calibration the search starts on the tap and
-* halves its move each cycle, which reaches 12.7 mV and brackets the threshold within
-* 0.1 mV in 8 decisions. With cal_en low it starts where the trim predicts and takes 6
+* halves its move each cycle, which reaches 6.3 mV and brackets the threshold within
+* 0.1 mV in 7 decisions. With cal_en low it starts where the trim predicts and takes 6
 * decisions with moves scaled for each slice, so that it reaches the predicted spread.
 * Each search ends with two checks 7 codes (0.35 mV) outside its bracket, beyond the
 * 0.3 mV that the last decision may move a threshold, so that a decision that does not
 * repeat fails the run instead of giving a number.
-let moves_after = vector(7)
-let moves_after[0] = 128
-let moves_after[1] = 64
-let moves_after[2] = 32
-let moves_after[3] = 16
-let moves_after[4] = 8
-let moves_after[5] = 4
-let moves_after[6] = 2
+let moves_after = vector(6)
+let moves_after[0] = 64
+let moves_after[1] = 32
+let moves_after[2] = 16
+let moves_after[3] = 8
+let moves_after[4] = 4
+let moves_after[5] = 2
 let moves_before = vector(5)
 let moves_before[0] = 32
 let moves_before[1] = 16
@@ -110,7 +109,7 @@ delete all
 let phase = 0
 while phase lt 2
   if phase eq 0
-    let searches = 8
+    let searches = 7
   else
     let searches = 6
   end
@@ -197,7 +196,8 @@ while phase lt 2
   end
 
   * The trims that calibration found centre the next search: a trim t moved the threshold
-  * by t steps, so with every trim at zero it lies near the bracket's middle less t steps.
+  * by t steps, so with every trim at zero it lies near the bracket's middle less t steps,
+  * within t times the spread of the step and 1 mV.
   if phase eq 0
     let k = 0
     foreach index 0 8 17 26 35 44 53 62

@@ -8,7 +8,7 @@ from .measure import MeasureError
 SLICES = (1, 9, 18, 27, 36, 45, 54, 63)
 # decisions of each search before its checks; the search with every trim at zero is scaled
 # for each slice, so its bracket is as fine as its own last move
-SEARCH_DECISIONS = {"after": 8, "before": 6}
+SEARCH_DECISIONS = {"after": 7, "before": 6}
 CHECK_DECISIONS = 2
 RESOLUTION = 0.1e-3
 # the sampled inputs may bracket a little wider than the levels that the search set
@@ -57,8 +57,9 @@ def figures(folder):
             found[phase, number] = threshold(inputs, decisions, checks, f"slice {number} {phase} calibration", resolution)
             outputs = (sample(record, f"v(xdut.xc{number}.outp)", edges - OUTPUT_LEAD)
                        - sample(record, f"v(xdut.xc{number}.outn)", edges - OUTPUT_LEAD))
-            # the first trial follows the switch back to vin by a strobe, so its output is left out
-            fitted = ~checks & (np.arange(edges.size) > 0)
+            # The first trial follows the switch back to vin by a strobe. After calibration it sits
+            # on the tap, where the output hardly moves, but with cal_en low it may lie mV away.
+            fitted = ~checks & ((np.arange(edges.size) > 0) | (phase == "after"))
             gains.setdefault(number, []).append((inputs[fitted], outputs[fitted]))
 
     result = {}

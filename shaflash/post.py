@@ -92,7 +92,7 @@ def average(record, expression, start, stop):
 
 
 def pin_currents(record):
-    """Current into the converter at each supply and reference pin, and the iref pin's voltage."""
+    """Current into the converter at each supply and reference pin."""
     return {"supply": -column(record, "i(vsupply)"), "vrefp": -column(record, "i(vrp)"),
             "vrefn": -column(record, "i(vrn)"), "iref": column(record, "i(viref)")}
 

@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 PERIOD = 5e-9
 CODE = 50e-6
-MOVES = {"after": (128, 64, 32, 16, 8, 4, 2), "before": (32, 16, 8, 4, 2)}
+MOVES = {"after": (64, 32, 16, 8, 4, 2), "before": (32, 16, 8, 4, 2)}
 MARGIN = 7
 STEP_LOW, STEP_HIGH = 0.8e-3, 4.4e-3
 TAPS = {number: 0.100 + number * 0.008 for number in offset.SLICES}
@@ -228,7 +228,7 @@ def test_a_check_on_the_wrong_side_is_refused(tmp_path):
 
 def test_a_threshold_beyond_the_search_is_refused(tmp_path):
     after = uniform(0.0)
-    after[18] = at(13e-3)
+    after[18] = at(6.5e-3)
     write_record(tmp_path, offset_record(after, uniform(0.0)))
     with pytest.raises(MeasureError, match="beyond the search"):
         offset.figures(tmp_path)
@@ -243,7 +243,7 @@ def test_a_short_search_is_refused(tmp_path):
 
 
 def test_a_coarse_bracket_after_calibration_is_refused(tmp_path):
-    write_record(tmp_path, offset_record(uniform(0.4e-3), uniform(0.4e-3), moves_after=(128, 64, 32, 16, 8, 4, 4)))
+    write_record(tmp_path, offset_record(uniform(0.4e-3), uniform(0.4e-3), moves_after=(64, 32, 16, 8, 4, 4)))
     with pytest.raises(MeasureError, match="within"):
         offset.figures(tmp_path)
 
@@ -285,3 +285,16 @@ def test_preamp_gain_needs_spread_levels():
         offset.preamp_gain(inputs, 3.0 * inputs)
     inputs = np.array([-1.2, -0.3, 0.4, 1.1, 2.5]) * 1e-3
     assert offset.preamp_gain(inputs, 3.0 * inputs + 0.01) == pytest.approx(3.0)
+
+
+def test_a_threshold_near_the_reach_still_gives_a_gain(tmp_path):
+    after = uniform(0.2e-3)
+    after[36] = at(5.9e-3)
+    before = uniform(0.2e-3)
+    before[36] = at(5.9e-3)
+    gains = {number: 4.0 for number in offset.SLICES}
+    gains[36] = 3.3
+    write_record(tmp_path, offset_record(after, before, gains=gains))
+    figures = offset.figures(tmp_path)
+    assert figures["after_tap36_mv"] == pytest.approx(5.9, abs=0.06)
+    assert figures["preamp_gain_min"] == pytest.approx(3.3, rel=0.01)

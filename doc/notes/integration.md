@@ -296,31 +296,54 @@ vrefn -0.015 uA and iref 1.5 nA at 1.98 V.
 
 The wake bench kept 41 ns of power-down only to read the leakage, and ran 32 cycles after valid rose.
 It now raises en 1.3 ns after the falling clock edge at 5 ns, the same phase as before, and its control
-block stops 20 cycles after valid rises, so a change of the logic's latency moves the stop with it. At
-tt the run took 39.7 cycles and 505 s of CPU against 58 cycles and about 17 minutes, and gave the same
-wake_ns (92.0 ns), 0 code errors in 20 codes and 15.18 mW.
+block stops 20 cycles after valid rises, so a change of the logic's latency moves the stop with it.
+
+| Corner | wake_ns | Code errors (codes checked) | active_mw | Cycles | CPU |
+|---|---|---|---|---|---|
+| tt | 92.0 ns | 0 (20) | 15.18 mW | 39.7 | 505 s |
+| ss_cold | 92.3 ns | 0 (20) | 11.85 mW | 39.7 | 531 s |
+| ff_hot | 92.0 ns | 0 (20) | 19.53 mW | 39.7 | 536 s |
+
+Those are `signoff sim signoff/shaflash.toml wake --corner CORNER` of this revision, against 58 cycles
+and about 17 minutes a run before, with the same wake_ns as the CI run of 07f8bbd.
 
 The offset bench took 69 cycles: two wakes of 13 and 7 cycles before sel falls, 16 decisions in each
-search, and idle cycles around both. It now takes 39.2 cycles. The control block raises and drops en
-itself, starts each search on the first strobe at least 0.5 ns after sel falls, and keeps en low for
-one cycle between the two wakes. The search after calibration halves a move of 6.4 mV eight times
-from the tap, which reaches 12.7 mV and brackets the threshold within 0.1 mV. The search with every
-trim at zero starts at the first threshold less the trim times 2.6 mV and takes 6 decisions whose moves
-are scaled for each slice, so that they cover 0.8 to 4.4 mV a trim step. Each search ends with two
-checks 0.35 mV outside its bracket instead of four. A threshold beyond either search, or a check on the
-wrong side, fails the run as before.
+search, and idle cycles around both. The control block now raises and drops en itself, starts each
+search on the first strobe at least 0.5 ns after sel falls, and keeps en low for one cycle between
+the two wakes. The search after calibration starts on the tap and halves a move of 3.2 mV six times,
+which reaches 6.3 mV and brackets the threshold within 0.1 mV. The search with every trim at zero
+starts at the first threshold less the trim times 2.6 mV and takes 6 decisions whose moves are scaled
+for each slice, so that they cover 0.8 to 4.4 mV a trim step (a bracket of 0.1 mV for a trim of 0 or
+1, 0.6 mV for a trim of 9). Each search ends with two checks 0.35 mV outside its bracket instead of
+four. A threshold beyond either search, or a check on the wrong side, fails the run as before. At
+ss_cold the first wake takes one cycle more than at tt, because the logic's rail rises more slowly, so
+the bench takes 38.2 cycles at tt and ff_hot and 39.2 at ss_cold.
 
 At tt without mismatch (`signoff sim signoff/shaflash.toml offset --corner tt --samples 0`) the new
-bench gives thresholds within 0.08 mV of the old one's, in 122 s of CPU against 170 s:
+bench gives thresholds within 0.08 mV of the old one's, in 121 s of CPU against 170 s:
 
 | Figure | Old bench | New bench |
 |---|---|---|
 | after_mv | 0.763 mV | 0.802 mV |
 | before_mv | 0.763 mV | 0.753 mV |
-| largest difference of a slice's threshold, after / before | | 0.076 / 0.075 mV |
-| preamp_gain_min, max | 3.019, 3.127 | 3.019, 3.128 |
+| largest difference of a slice's threshold, after / before | | 0.075 / 0.075 mV |
+| preamp_gain_min, max | 3.019, 3.127 | 3.018, 3.129 |
 | trims | all 0 | all 0 |
 
+With mismatch the two benches agree less closely, because a decision near threshold depends on the
+one before it. Samples 1 and 2 at ff_hot (`signoff sim signoff/shaflash.toml offset --corner ff_hot
+--samples 2`, each bench in its own copy) give the same trims, trim steps of 2.83 and 2.86 mV against 2.90 and 2.84 mV, preamp gains within 0.001,
+and thresholds up to 0.27 mV apart after calibration and 0.33 mV apart with every trim at zero
+(after_mv 1.54 and 1.92 mV against 1.31 and 1.64 mV). At the same input of -1.67 mV slice 63 of
+sample 2 decided 0 after a 1 in the old search and 1 after a 0 in the new one, so its threshold moves
+by about 0.25 mV with the last decision, within the 0.3 mV that the budget allows, and each search
+reports the side of that band where its path ends. A first version of the new search, which
+reached 12.7 mV after calibration in one decision more, gave the same figures to 0.001 mV at tt,
+ss_cold and ff_hot. At ss_cold the same two samples give 0.37 and 0.64 mV after calibration and 9.90
+and 9.68 mV with every trim at zero, with trims up to 9 and a trim step of 1.14 and 1.17 mV, within
+the CI run of 07f8bbd's spread over eight samples, in 136 and 146 s of CPU each.
+
 The preamp's gain is now fitted to levels that spread over at least 2 mV, because the searches no
-longer swing 23 mV from the tap, and the first trial of each search is left out of the fit, as it comes
-one strobe after the switch back to vin.
+longer swing 23 mV from the tap. The first trial with cal_en low is left out of the fit, as it comes
+one strobe after the switch back to vin and may lie mV from the tap, while the first trial after
+calibration sits on the tap, where the output hardly moves.
