@@ -340,8 +340,9 @@ by about 0.25 mV with the last decision, within the 0.3 mV that the budget allow
 reports the side of that band where its path ends. A first version of the new search, which
 reached 12.7 mV after calibration in one decision more, gave the same figures to 0.001 mV at tt,
 ss_cold and ff_hot. At ss_cold the same two samples give 0.37 and 0.64 mV after calibration and 9.90
-and 9.68 mV with every trim at zero, with trims up to 9 and a trim step of 1.14 and 1.17 mV, within
-the CI run of 07f8bbd's spread over eight samples, in 136 and 146 s of CPU each.
+and 9.68 mV with every trim at zero, with trims up to 9 and a trim step of 1.14 and 1.17 mV, in 136
+and 146 s of CPU each. The old bench gave 0.40 to 0.83 mV and 4.6 to 10.2 mV over eight samples at
+ss_cold in the CI run of 07f8bbd; it was not run on these two samples here.
 
 The preamp's gain is now fitted to levels that spread over at least 2 mV, because the searches no
 longer swing 23 mV from the tap. The first trial with cal_en low is left out of the fit, as it comes
