@@ -302,6 +302,7 @@ block stops 20 cycles after valid rises, so a change of the logic's latency move
 |---|---|---|---|---|---|
 | tt | 92.0 ns | 0 (20) | 15.18 mW | 39.7 | 505 s |
 | ss_cold | 92.3 ns | 0 (20) | 11.85 mW | 39.7 | 531 s |
+| ss_hot | 92.2 ns | 0 (20) | 12.84 mW | 39.7 | 503 s |
 | ff_hot | 92.0 ns | 0 (20) | 19.53 mW | 39.7 | 536 s |
 
 Those are `signoff sim signoff/shaflash.toml wake --corner CORNER` of this revision, against 58 cycles
@@ -341,8 +342,10 @@ reports the side of that band where its path ends. A first version of the new se
 reached 12.7 mV after calibration in one decision more, gave the same figures to 0.001 mV at tt,
 ss_cold and ff_hot. At ss_cold the same two samples give 0.37 and 0.64 mV after calibration and 9.90
 and 9.68 mV with every trim at zero, with trims up to 9 and a trim step of 1.14 and 1.17 mV, in 136
-and 146 s of CPU each. The old bench gave 0.40 to 0.83 mV and 4.6 to 10.2 mV over eight samples at
-ss_cold in the CI run of 07f8bbd; it was not run on these two samples here.
+and 146 s of CPU each. The old bench on the same two samples (in a copy) gives the same trims, 0.45
+and 0.63 mV, and 9.86 and 10.17 mV, in 251 and 186 s, so each slice's threshold after calibration lies
+within 0.075 mV of the old one and with every trim at zero within 0.28 mV, which is about half the
+scaled bracket of a slice with a trim of 9.
 
 The preamp's gain is now fitted to levels that spread over at least 2 mV, because the searches no
 longer swing 23 mV from the tap. The first trial with cal_en low is left out of the fit, as it comes
