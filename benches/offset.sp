@@ -18,9 +18,9 @@ shaflash offset: eight slices on their own inputs, each threshold found by a sea
 .csparam half_vdd={vdd/2}
 .csparam vdd_level={vdd}
 
-* Trims found by calibration move the threshold by about a step each, from 0.8 to 4.4 mV
+* Trims found by calibration move the threshold by about a step each, from 0.6 to 4.4 mV
 * over corners and slices, which centres and widens the search with cal_en low.
-.csparam step_low=0.8m
+.csparam step_low=0.6m
 .csparam step_high=4.4m
 
 ven en_source 0 dc 0

@@ -12,7 +12,7 @@ PERIOD = 5e-9
 CODE = 50e-6
 MOVES = {"after": (64, 32, 16, 8, 4, 2), "before": (32, 16, 8, 4, 2)}
 MARGIN = 7
-STEP_LOW, STEP_HIGH = 0.8e-3, 4.4e-3
+STEP_LOW, STEP_HIGH = 0.6e-3, 4.4e-3
 TAPS = {number: 0.100 + number * 0.008 for number in offset.SLICES}
 # cycles of the two wakes: en rises, the search starts, en falls
 AFTER = (1, 14, 25)
@@ -126,7 +126,7 @@ def test_thresholds_and_worst_slices(tmp_path):
     after[27] = at(-2.93e-3)
     before = uniform(0.3e-3)
     before[27] = at(-2.21e-3)
-    # a trim of -7 predicts slice 63 near 18.6 mV with cal_en low, so its search is scaled
+    # a trim of -7 predicts slice 63 near 17.9 mV with cal_en low, so its search is scaled
     before[63] = at(17.38e-3)
     trims = {number: 0 for number in offset.SLICES}
     trims[63] = -7

@@ -313,12 +313,12 @@ search, and idle cycles around both. The control block now raises and drops en i
 search on the first strobe at least 0.5 ns after sel falls, and keeps en low for one cycle between
 the two wakes. The search after calibration starts on the tap and halves a move of 3.2 mV six times,
 which reaches 6.3 mV and brackets the threshold within 0.1 mV. The search with every trim at zero
-starts at the first threshold less the trim times 2.6 mV and takes 6 decisions whose moves are scaled
-for each slice, so that they cover 0.8 to 4.4 mV a trim step (a bracket of 0.1 mV for a trim of 0 or
-1, 0.6 mV for a trim of 9). Each search ends with two checks 0.35 mV outside its bracket instead of
-four. A threshold beyond either search, or a check on the wrong side, fails the run as before. At
+starts at the first threshold less the trim times 2.5 mV and takes 6 decisions whose moves are scaled
+for each slice, so that they cover 0.6 to 4.4 mV a trim step and 1 mV more (a bracket of 0.1 mV for a
+trim of 0 or 1, 0.6 mV for a trim of 9). Each search ends with two checks 0.35 mV outside its
+bracket instead of four. A threshold beyond either search, or a check on the wrong side, fails the run as before. At
 ss_cold the first wake takes one cycle more than at tt, because the logic's rail rises more slowly, so
-the bench takes 38.2 cycles at tt and ff_hot and 39.2 at ss_cold.
+the bench takes 38.2 cycles at tt and ff_hot and 39.2 at ss_cold and ss_hot.
 
 At tt without mismatch (`signoff sim signoff/shaflash.toml offset --corner tt --samples 0`) the new
 bench gives thresholds within 0.08 mV of the old one's, in 121 s of CPU against 170 s:
@@ -332,20 +332,27 @@ bench gives thresholds within 0.08 mV of the old one's, in 121 s of CPU against 
 | trims | all 0 | all 0 |
 
 With mismatch the two benches agree less closely, because a decision near threshold depends on the
-one before it. Samples 1 and 2 at ff_hot (`signoff sim signoff/shaflash.toml offset --corner ff_hot
---samples 2`, each bench in its own copy) give the same trims, trim steps of 2.83 and 2.86 mV against 2.90 and 2.84 mV, preamp gains within 0.001,
-and thresholds up to 0.27 mV apart after calibration and 0.33 mV apart with every trim at zero
-(after_mv 1.54 and 1.92 mV against 1.31 and 1.64 mV). At the same input of -1.67 mV slice 63 of
-sample 2 decided 0 after a 1 in the old search and 1 after a 0 in the new one, so its threshold moves
-by about 0.25 mV with the last decision, within the 0.3 mV that the budget allows, and each search
-reports the side of that band where its path ends. A first version of the new search, which
-reached 12.7 mV after calibration in one decision more, gave the same figures to 0.001 mV at tt,
-ss_cold and ff_hot. At ss_cold the same two samples give 0.37 and 0.64 mV after calibration and 9.90
-and 9.68 mV with every trim at zero, with trims up to 9 and a trim step of 1.14 and 1.17 mV, in 136
-and 146 s of CPU each. The old bench on the same two samples (in a copy) gives the same trims, 0.45
-and 0.63 mV, and 9.86 and 10.17 mV, in 251 and 186 s, so each slice's threshold after calibration lies
-within 0.075 mV of the old one and with every trim at zero within 0.28 mV, which is about half the
-scaled bracket of a slice with a trim of 9.
+one before it. Samples 1 and 2 at ff_hot and ss_cold were run with each bench in its own copy
+(`signoff sim signoff/shaflash.toml offset --corner CORNER --samples 2`):
+
+| Corner, sample | after_mv, old / new | before_mv, old / new | Largest difference of a slice, after / before | trim_step_mv, old / new | CPU, old / new |
+|---|---|---|---|---|---|
+| ff_hot, 1 | 1.31 / 1.54 | 14.17 / 14.14 | 0.23 / 0.18 mV | 2.90 / 2.87 | 150 / 141 s |
+| ff_hot, 2 | 1.64 / 1.92 | 13.76 / 13.59 | 0.28 / 0.23 mV | 2.84 / 2.84 | 183 / 141 s |
+| ss_cold, 1 | 0.45 / 0.37 | 9.86 / 9.98 | 0.08 / 0.13 mV | 1.14 / 1.15 | 251 / 140 s |
+| ss_cold, 2 | 0.63 / 0.64 | 10.17 / 10.20 | 0.08 / 0.22 mV | 1.18 / 1.20 | 186 / 161 s |
+
+The trims are the same in both, with trims up to 9, and the preamp gains agree within 0.01. At the
+same input of -1.67 mV slice 63 of sample 2 at ff_hot decided 0 after a 1 in the old search and 1
+after a 0 in the new one, so its threshold moves by about 0.25 mV with the last decision, within the
+0.3 mV that the budget allows, and each search reports the side of that band where its path ends.
+With every trim at zero a slice with a large trim is bracketed within a few tenths of a mV only. Over
+these four runs a slice's threshold with every trim at zero lay at most 66% of the scaled reach from
+where its trim put it (ss_cold), and a trim moved the threshold by 0.85 to 3.95 mV a step. At ss_hot
+the new bench, run while its bounds were still 0.8 to 4.4 mV a step, gives 0.62 and 0.91 mV after
+calibration and 11.27 and 10.07 mV with every trim at zero in 110 and 94 s (the old bench was not run
+there). The CPU figures come from a machine shared with
+other runs.
 
 The preamp's gain is now fitted to levels that spread over at least 2 mV, because the searches no
 longer swing 23 mV from the tap. The first trial with cal_en low is left out of the fit, as it comes
