@@ -349,9 +349,8 @@ after a 0 in the new one, so its threshold moves by about 0.25 mV with the last 
 With every trim at zero a slice with a large trim is bracketed within a few tenths of a mV only. Over
 these four runs a slice's threshold with every trim at zero lay at most 66% of the scaled reach from
 where its trim put it (ss_cold), and a trim moved the threshold by 0.85 to 3.95 mV a step. At ss_hot
-the new bench, run while its bounds were still 0.8 to 4.4 mV a step, gives 0.62 and 0.91 mV after
-calibration and 11.27 and 10.07 mV with every trim at zero in 110 and 94 s (the old bench was not run
-there). The CPU figures come from a machine shared with
+the new bench gives 0.62 and 0.91 mV after calibration and 11.07 and 9.92 mV with every trim at zero
+in 118 and 140 s (the old bench was not run there). The CPU figures come from a machine shared with
 other runs.
 
 The preamp's gain is now fitted to levels that spread over at least 2 mV, because the searches no
