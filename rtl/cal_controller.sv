@@ -1,8 +1,9 @@
 // Wake-up sequencer and offset search for the 63 comparators.
-// After reset the comparators sit on their own taps for N_SETTLE falling edges. Then
+// After reset the comparators sit on their own taps for N_SETTLE falling edges, then
 // all 63 trims are found at once by a five-step successive approximation, MSB first
-// and one decision per falling edge, and the inputs go back to vin. Every register
-// is clocked on the falling edge, so a new trial settles while the latches reset.
+// and one decision per falling edge, and the inputs go back to vin. Every register is
+// clocked on the falling edge, so a new trial settles while the latches reset. Once
+// converting is set nothing here changes until the next reset, so the clock is gated.
 
 module cal_controller #(
   parameter int COMPARATORS = 63,
@@ -15,8 +16,7 @@ module cal_controller #(
   output logic [COMPARATORS-1:0][4:0]  trim,
   output logic                         cal,
   output logic                         sel,
-  output logic [COMPARATORS-1:0]       dout_fall,
-  output logic                         converting_fall
+  output logic                         converting
 );
 
   localparam int COUNT_WIDTH = $clog2(N_SETTLE + 1);
@@ -28,11 +28,22 @@ module cal_controller #(
   logic [COUNT_WIDTH-1:0] settle_count;
   logic [4:0]             decide;
   logic                   on_vin;
+  logic                   on_vin_settled;
+  logic                   gated_clk;
 
   assign sel = ~on_vin;
 
+  // clock gate
+  // The gated clock parks low, and the edge that sets converting still passes,
+  // because the gate only sees the new enable during the following low phase.
+  clock_gate gate (
+    .clk       (clk),
+    .enable    (~converting),
+    .gated_clk (gated_clk)
+  );
+
   // sequencing
-  always_ff @(negedge clk or negedge resetn) begin
+  always_ff @(negedge gated_clk or negedge resetn) begin
     if (!resetn) begin
       settled      <= 1'b0;
       settle_count <= '0;
@@ -63,7 +74,7 @@ module cal_controller #(
   // on u = t + 16, whose MSB is the complement of t[4]: the decision for bit b is
   // written into u[b] and the next trial bit u[b-1] is set.
   for (genvar k = 0; k < COMPARATORS; k++) begin : search
-    always_ff @(negedge clk or negedge resetn) begin
+    always_ff @(negedge gated_clk or negedge resetn) begin
       if (!resetn) begin
         trim[k] <= '0;
       end else begin
@@ -76,20 +87,16 @@ module cal_controller #(
     end
   end
 
-  // conversion samples
+  // conversion start
   // The first strobe after the inputs return to vin comes 2.5 ns after the switch, which
   // kicks the pin, so that sample is dropped and conversion counts from the next one.
-  logic on_vin_settled;
-
-  always_ff @(negedge clk or negedge resetn) begin
+  always_ff @(negedge gated_clk or negedge resetn) begin
     if (!resetn) begin
-      dout_fall       <= '0;
-      on_vin_settled  <= 1'b0;
-      converting_fall <= 1'b0;
+      on_vin_settled <= 1'b0;
+      converting     <= 1'b0;
     end else begin
-      dout_fall       <= dout;
-      on_vin_settled  <= on_vin;
-      converting_fall <= on_vin_settled;
+      on_vin_settled <= on_vin;
+      converting     <= on_vin_settled;
     end
   end
 

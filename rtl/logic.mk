@@ -1,7 +1,7 @@
 # Verilated logic for d_cosim, run from the project root. The logic runs as two
 # instances, each a library of its own (rtl/shaflash_logic_cosim_high.v says why).
 
-LOGIC_CORE := rtl/shaflash_logic_vectors.sv rtl/shaflash_logic.sv rtl/cal_controller.sv rtl/thermo_decoder.sv
+LOGIC_CORE := rtl/shaflash_logic_vectors.sv rtl/shaflash_logic.sv rtl/cal_controller.sv rtl/clock_gate.sv rtl/thermo_decoder.sv
 LOGIC_PARTS := low high
 LOGIC_DIR := build/logic
 LOGIC_LIBS := $(foreach part,$(LOGIC_PARTS),$(LOGIC_DIR)/$(part)/shaflash_logic_cosim_$(part).so)

@@ -14,31 +14,29 @@ module shaflash_logic #(
   output logic [5:0]       code
 );
 
-  logic [62:0] dout_fall;
-  logic        converting_fall;
+  logic converting;
 
   cal_controller #(
     .COMPARATORS (63),
     .N_SETTLE    (N_SETTLE)
   ) controller (
-    .clk             (clk_logic),
-    .resetn          (resetn),
-    .cal_en          (cal_en),
-    .dout            (dout),
-    .trim            (trim),
-    .cal             (cal),
-    .sel             (sel),
-    .dout_fall       (dout_fall),
-    .converting_fall (converting_fall)
+    .clk        (clk_logic),
+    .resetn     (resetn),
+    .cal_en     (cal_en),
+    .dout       (dout),
+    .trim       (trim),
+    .cal        (cal),
+    .sel        (sel),
+    .converting (converting)
   );
 
   thermo_decoder decoder (
-    .clk             (clk_logic),
-    .resetn          (resetn),
-    .dout_fall       (dout_fall),
-    .converting_fall (converting_fall),
-    .code            (code),
-    .valid           (valid)
+    .clk        (clk_logic),
+    .resetn     (resetn),
+    .dout       (dout),
+    .converting (converting),
+    .code       (code),
+    .valid      (valid)
   );
 
 endmodule

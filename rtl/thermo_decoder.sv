@@ -1,14 +1,14 @@
 // Thermometer-to-binary decoder on the rising edge.
-// The falling-edge copy of dout is registered again with no logic in between, so no
-// path runs from a falling-edge register through logic into a rising-edge one. The
-// code is then the number of ones among the 63 bits, counted in groups of eight on
-// one edge and summed on the next, which also makes it tolerant of bubbles.
+// The NOR output latches hold the decision of strobe k through the reset phase, so
+// the rising edge k+1 registers dout straight from the comparators. The code is then
+// the number of ones among the 63 bits, counted in groups of eight on one edge and
+// summed on the next, which also makes it tolerant of bubbles.
 
 module thermo_decoder (
   input  logic        clk,
   input  logic        resetn,
-  input  logic [62:0] dout_fall,
-  input  logic        converting_fall,
+  input  logic [62:0] dout,
+  input  logic        converting,
   output logic [5:0]  code,
   output logic        valid
 );
@@ -44,6 +44,8 @@ module thermo_decoder (
       total = total + 6'(group_count[g]);
   end
 
+  // converting is a half-cycle path from a falling-edge register, with no logic in
+  // between, and it does not move while we convert.
   always_ff @(posedge clk or negedge resetn) begin
     if (!resetn) begin
       dout_rise          <= '0;
@@ -53,8 +55,8 @@ module thermo_decoder (
       code               <= '0;
       valid              <= 1'b0;
     end else begin
-      dout_rise          <= dout_fall;
-      converting_rise    <= converting_fall;
+      dout_rise          <= dout;
+      converting_rise    <= converting;
       group_count        <= group_ones;
       converting_counted <= converting_rise;
       code               <= total;
