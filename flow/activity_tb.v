@@ -57,41 +57,43 @@ module activity_tb;
   // and the decision is taken as low.
   integer sample = 0;
   integer tap;
+  integer expected [0:3];
+
+  initial begin
+    expected[0] = -1;
+    expected[1] = -1;
+    expected[2] = -1;
+    expected[3] = -1;
+  end
 
   always @(posedge clk_logic) begin
     #(DOUT_DELAY);
     for (tap = 1; tap <= 63; tap = tap + 1)
       dout[tap - 1] <= !sel && (vin[sample] > 0.100 + 0.008 * tap);
+    expected[3] = expected[2];
+    expected[2] = expected[1];
+    expected[1] = expected[0];
+    expected[0] = sel ? -1 : ones[sample];
     sample <= (sample + 1) % SAMPLES;
   end
 
   // code check
-  // code follows the sample taken after rising edge m at rising edge m + 3, which is two places back in the history when it is checked.
-  integer history [0:3];
+  // The code registered at a rising edge belongs to the sample put on dout three edges
+  // before. It is read just ahead of the next edge, which leaves room for the clock tree
+  // and output buffers of a timed run.
   integer checked = 0;
   integer mismatches = 0;
 
   always @(posedge clk_logic) begin
-    #(0.25);
-    if (valid && history[2] >= 0) begin
+    #(PERIOD - 0.5);
+    if (valid && expected[3] >= 0) begin
       checked = checked + 1;
-      if (code !== history[2]) begin
+      if (code !== expected[3]) begin
         mismatches = mismatches + 1;
         if (mismatches <= 5)
-          $display("mismatch at %0.2f ns: code %0d, expected %0d", $realtime, code, history[2]);
+          $display("mismatch at %0.2f ns: code %0d, expected %0d", $realtime, code, expected[3]);
       end
     end
-    history[3] = history[2];
-    history[2] = history[1];
-    history[1] = history[0];
-    history[0] = sel ? -1 : ones[sample];
-  end
-
-  initial begin
-    history[0] = -1;
-    history[1] = -1;
-    history[2] = -1;
-    history[3] = -1;
   end
 
   reg cal_seen = 1'b0;
