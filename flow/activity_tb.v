@@ -101,7 +101,9 @@ module activity_tb;
   always @(posedge cal) cal_seen = 1'b1;
 
   // reset, calibration, then the record
-  // The dump opens 1 ns before a rising edge and spans a whole number of cycles.
+  // The dump opens 1 ns before a rising edge and spans a whole number of cycles. It goes
+  // down into every cell, because OpenSTA annotates instance pins, which the VCD holds as
+  // the ports of each cell's scope.
   initial begin
     repeat (3) @(posedge clk_logic);
     #(DOUT_DELAY);

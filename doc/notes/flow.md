@@ -15,6 +15,8 @@ two commands.
 | flow/pins.tcl | pin placement along the strip |
 | flow/post_cts.tcl | timing repair after the clock tree, with the SDC read again |
 | flow/signoff_reports.tcl | slack per corner, antenna check and power from 6_final.odb and 6_final.spef |
+| flow/activity_power.sh | power at tt from gate-level simulations of the conversion (Power) |
+| flow/activity_tb.v | their testbench: reset, calibration and a -1 dBFS tone on ideal comparators |
 | benches/dout_timing.sp | development deck for dout's timing window (bench dout_timing, no row) |
 
 ## Corners
@@ -155,8 +157,23 @@ SDC leaves for the line to settle. Either the logic's clock comes from the clock
 latch clock by about the tree's delay, or the trims, sel and cal move to a register whose launch is not
 behind the tree.
 
-Power at tt while converting (dout toggling on half the strobes, cal_en and resetn high, the gated
-clock and every register behind it idle):
+The bench itself, `signoff sim signoff/shaflash.toml flow` from an empty build/flow on two cores, gave
+the same figures and took 16 minutes of wall time (29 minutes of CPU): 2.5 minutes of global routing and
+12.3 minutes of detailed routing, most of it in six rounds of antenna repair on the strip's long nets.
+That is over the 10 minutes aimed at for CI. The flow reuses its results when nothing has changed, so
+`make flow-clean` must come before a run that should start from scratch.
+
+## Power
+
+The logic's power at tt sizes its stand-in on vddl in the converter's benches, so it is taken from
+the activity of a real conversion as well as from OpenSTA's vectorless estimate. Both use the routed
+6_final.odb with 6_final.spef and sky130_fd_sc_hd__tt_025C_1v80, with the SDC as the flow reads it.
+
+### Vectorless estimate
+
+flow/signoff_reports.tcl sets dout toggling on half the strobes, cal_en and resetn high, and the gated
+clock and every register behind it idle, then lets OpenSTA propagate the activity through the logic.
+From `FLOW_CORES=1 bash flow/run.sh` of this revision:
 
 | Group | Internal | Switching | Leakage | Total |
 |---|---|---|---|---|
@@ -171,17 +188,82 @@ is the strip powered; in power-down the header cuts it.
 By instance, the ones-counter's adders (49 half and 45 full adders and 170 inverters) take 6.8 mW, the
 buffers that placement put on the long nets 3.0 mW, the clock tree 1.8 mW, the 63 rising-edge dout
 registers 0.78 mW and the hold buffers 0.77 mW. The 315 trim registers and the sequencer take nothing,
-so the gate works as intended. The adders' figure is an upper bound. OpenSTA propagates activity as a
-transition density, which adds the densities of both inputs at every exclusive-or, so a chain of adders
-fed at 0.5 a cycle is given more than one transition a cycle, as glitches would give. A figure that
-sizes the logic's stand-in needs the activity of a gate-level simulation of the conversion (SAIF or
-VCD), which was not run. Either way the counter is far over the 1.2 mW of the plan.
+so the gate works as intended.
 
-The bench itself, `signoff sim signoff/shaflash.toml flow` from an empty build/flow on two cores, gave
-the same figures and took 16 minutes of wall time (29 minutes of CPU): 2.5 minutes of global routing and
-12.3 minutes of detailed routing, most of it in six rounds of antenna repair on the strip's long nets.
-That is over the 10 minutes aimed at for CI. The flow reuses its results when nothing has changed, so
-`make flow-clean` must come before a run that should start from scratch.
+### Activity of a simulated conversion
+
+`bash flow/activity_power.sh` simulates the routed netlist 6_final.v in Icarus with the kit's
+sky130_fd_sc_hd Verilog models, dumps a VCD of the conversion, and reads it into OpenSTA with
+`read_vcd -scope activity_tb/dut` before report_power at tt. It works in build/activity and takes
+about ten seconds. It runs the conversion twice:
+
+| Run | Cell models | Delays |
+|---|---|---|
+| zero delay | functional (FUNCTIONAL) | none, except 50 ps from clock to output in every flop and latch (UNIT_DELAY) |
+| timed | with specify blocks | SDF of the routed strip at tt from OpenSTA and 6_final.spef, no derate, max values |
+
+The 50 ps of the zero-delay run keep the registers from racing their own clock, because the clock
+tree has no delay there. For the timed run, Icarus cannot find SDF instances whose escaped names hold
+dots (450 instances, most of them registers named after the RTL), so the script renames them in copies of the netlist and
+the SDF and gives their VCD scopes their names back. The 100 antenna diodes have no Verilog model in
+the netlist and are the only SDF entries left out, and Icarus does not run the timing checks.
+
+The testbench flow/activity_tb.v holds cal_en high and releases resetn 0.5 ns after the third rising
+edge, so the calibration runs as at a wake-up. The comparators are ideal: dout[k-1] is high when vin
+is above tap k = 0.100 + 0.008 k V (k = 1 to 63), changes 0.5 ns after each rising edge and holds
+through the cycle. While sel is high a comparator sits on its own tap, its input less its tap is zero
+and dout is low, so every trim ends at 10000. The input is a -1 dBFS tone of 61 cycles in 128 samples
+at 200 MS/s (0.356 V +- 0.228 V). The VCD opens 1 ns before the fifth rising edge after valid rises
+and spans 128 cycles (640 ns), with the conversion running throughout, so the calibration is not in
+it. The testbench compares every code with the ideal count of the sample put on dout three rising
+edges before, 0.5 ns ahead of the next edge. Both runs calibrated and gave 132 codes with none wrong.
+
+From `bash flow/activity_power.sh` on the flow results above:
+
+| Run | Internal | Switching | Leakage | Total |
+|---|---|---|---|---|
+| vectorless (above) | 6.51 mW | 9.05 mW | 17.2 nW | 15.6 mW |
+| zero delay | 3.35 mW | 3.15 mW | 17.2 nW | 6.50 mW |
+| timed | 3.61 mW | 3.76 mW | 17.2 nW | 7.37 mW |
+
+In both runs the VCD annotated 7,371 of the 7,471 signal pins and 2,459 of the 2,481 nets. The 100
+pins are the antenna diodes' inputs. The 22 nets are VDD, VSS and the 20 nets of the free-running
+clock tree, which OpenSTA takes from the SDC clock (two transitions every 5 ns, as in the VCD).
+
+| Role | Cells | Zero delay | Timed |
+|---|---|---|---|
+| clock tree (clkbuf, clkload, delaybuf) | 54 | 2.09 mW | 2.09 mW |
+| registers and clock gate | 432 | 1.23 mW | 1.24 mW |
+| repair buffers (place, rebuffer, clone) | 290 | 0.85 mW | 1.12 mW |
+| hold buffers | 303 | 0.88 mW | 0.88 mW |
+| port buffers (input, output) | 377 | 0.76 mW | 0.76 mW |
+| adders (fa, ha) | 94 | 0.39 mW | 0.66 mW |
+| other logic | 786 | 0.30 mW | 0.62 mW |
+
+The largest single cells are the clkbuf_16 of the register clock tree (0.08 to 0.16 mW each) and the
+clkbuf_16 output buffers of code[5:3] (0.10 to 0.12 mW). The 328 falling-edge calibration registers
+take nothing in either run, because the gated clock stays low.
+
+The simulated figures are well under the vectorless one although the tone toggles dout more than the
+estimate assumes, 0.575 transitions per bit and cycle on average against 0.5 (dout[30], next to
+mid-scale, changes on 122 of the 128 cycles), because 61 cycles in 128 samples puts successive samples
+nearly half a period of the tone apart. The difference is in the ones-counter and the buffers on its
+nets. dout is a thermometer code, so at any sample all groups of eight but one hold all ones or all
+zeros, and a group count moves between 0 and 8 with little change inside its adders. The vectorless
+estimate treats the 63 bits as independent and adds the input densities at every exclusive-or, so its
+adder chain gets more than one transition a cycle. The clock tree and the cells on dout follow the
+clock's or dout's own activity, so they change little (the hold buffers on dout go from 0.77 to
+0.88 mW with dout's higher rate).
+
+The zero-delay run has no glitches, so its combinational part is a lower bound. The timed run adds
+0.87 mW of them, in the adders, the other logic and the repair buffers. Icarus treats path delays as
+inertial and drops a pulse shorter than a cell's delay, which real cells only partly do, so some
+glitch energy can still be missing. We take the timed 7.4 mW as the logic's power while converting at
+tt, and 6.5 mW as its floor. Neither covers the calibration after a wake-up or another corner.
+
+The tt setup slack without the derate is -0.95 ns, on the falling-edge outputs trim, sel and cal
+against their 1 ns budget (Results). The testbench does not time those pins, and the codes of the
+timed run, which go through every register path of the decoder, were all right.
 
 ## Design failures
 
@@ -227,6 +309,7 @@ report lists at the slow corner, so their slack there was not read. This is open
 
 ### The logic's power
 
-15.6 mW at tt against the plan's 1.2 mW, most of it in the ones-counter and the buffers of the strip's
-long nets, with the caveat on the activity above. This is open, and the stand-in on vddl is not sized
-from it yet.
+While converting at tt the logic takes 7.4 mW in the timed simulation (6.5 mW without delays, 15.6 mW
+in the vectorless estimate) against the plan's 1.2 mW. The clock tree alone takes 2.1 mW, and the
+buffers that the flow adds for the long strip, for hold and for the ports take another 2.8 mW. This is
+open, and the stand-in on vddl is not sized from it yet.
