@@ -20,6 +20,7 @@ $(PYTHON_DEPS): requirements.txt
 
 include rtl/logic.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # The committed netlists must be what their generators write now.
 generated: logic-glue-check

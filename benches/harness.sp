@@ -39,3 +39,20 @@ cvalid valid vss 50f
 * logic rail: leakage of the logic's cells, and their rail capacitance
 rlogic_leak vddl vss 130k
 clogic_rail vddl vss 100p
+
+* Switching power of the logic, which d_cosim does not draw: an inverter chain on vddl clocked
+* by clk_logic, whose last stage charges logic_load every cycle.
+* logic_load sets 7.4 mW at tt, the flow's figure from a timed gate-level simulation of the
+* conversion (flow/activity_power.sh, doc/notes/power.md).
+.param logic_load=11.8p
+vmeter_logic vddl standin_supply 0
+xstandin1 xdut.clk_logic standin1 standin_supply vss standin_inv wn=0.42 wp=0.84
+xstandin2 standin1 standin2 standin_supply vss standin_inv wn=2 wp=4
+xstandin3 standin2 standin3 standin_supply vss standin_inv wn=9 wp=18
+xstandin4 standin3 standin4 standin_supply vss standin_inv wn=40 wp=80
+cstandin standin4 vss {logic_load}
+
+.subckt standin_inv a y supply vss wn=1 wp=2
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp y a supply supply sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends standin_inv

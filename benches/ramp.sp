@@ -24,8 +24,13 @@ save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdu
 * Wake-up and calibration run with ngspice's full truncation control, since with xtrtol=7 a
 * latch's decision within a few mV of threshold can come out either way.
 unset xtrtol
-stop when v(valid) gt 0.7
+* A failed operating point can leave valid high at the first time point, so the stop on valid
+* is armed only once valid has been seen low.
+stop when v(valid) lt 0.35
 run
+delete all
+stop when v(valid) gt 0.7
+resume
 delete all
 
 * conversion

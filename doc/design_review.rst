@@ -57,8 +57,9 @@ First review
      - A 63-input ones-counter between a falling-edge register and the rising-edge code register has
        2.5 ns against about 5.5 ns at the slow corner.
      - high
-     - The falling-edge copy of dout feeds only the search. A rising-edge register with no logic before
-       it feeds a ones-counter pipelined over two stages, and wake-up grows to 18 cycles.
+     - The search reads dout on the falling edge, and conversion captures it on the rising edge
+       straight from the NOR latches, with no logic before the register, into a ones-counter
+       pipelined over two stages. Wake-up grows to 18 cycles.
      - wake_time at every corner; slack_slow and slack_fast, and the logic bench's latency checks
        (*to come*).
    * - 6
@@ -204,3 +205,79 @@ Review of the first cut
        and its release can no longer pulse at wake-up. The wake bench converts a fast tone.
      - The bias bench's project rows bias_settle and bias_off at every corner; convert at every corner;
        sine_tt.
+
+Review after the corners were closed
+------------------------------------
+
+The schematic converter met every transistor row at every corner but ramp_codes at ff_hot, and CI took
+113 of its 120 minutes. A third review read the netlists, the RTL and the notes against the kit's
+Liberty and Magic files, and found findings 22 to 29. Entries marked *model issue* or *drawn slice*
+name the parts that come with the behavioural model or with the drawn slice in place, and stay listed
+in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - CI took 113 minutes: the long converter runs on six jobs, the slice's configuration idle after
+       24 minutes, and 20 minutes of the planted fault's wake run after the rows.
+     - high
+     - pd_current reads a short standby bench, which the planted circuit fault reruns alone; the wake
+       bench stops 20 cycles after valid; the offset bench takes at most 40 cycles; the preamps draw
+       less current.
+     - CI's wall time and each bench's CPU and peak memory in doc/cpu.rst; ci_time in
+       ``signoff/pending`` against its budget.
+   * - 23
+     - The logic, clocked whole every cycle, did not fit the power that the analog left.
+     - high
+     - The calibration registers run on a clock gated off once conversion starts
+       (sky130_fd_sc_hd__dlclkp), conversion captures dout on the rising edge, and 103 of the 431
+       flip-flops toggle in conversion. The preamps' tails fell from 54.5 to 46 uA, so the analog takes
+       14.3 mW at tt. A transistor stand-in on vddl draws the logic's 7.4 mW from a timed gate-level
+       simulation of the routed strip, which is over its 1.2 mW budget (clock tree and the buffers of
+       the strip's long nets), so active_power is open.
+     - active_power with the stand-in (open, ``signoff/pending``); the wake bench's power by block
+       and doc/notes/power.md; flow/activity_power.sh for the logic's figure.
+   * - 24
+     - The drawn slice's 38 fF of wiring on each latch node costs trim step, range and power.
+     - high
+     - *drawn slice*: the trim bank drawn beside the latch nodes as one strapped block.
+     - The slice bench's step at every corner; active_power on the extracted slice (*drawn slice*).
+   * - 25
+     - dout and the column lines were not estimated from a floorplan.
+     - high
+     - The logic is placed by the flow as a strip along the comparator column with its dout and trim
+       pins at the slice's pitch; the SDC takes dout's input delays from the slice's decision times.
+       The column loads follow the drawn pitch with the drawn slice (*drawn slice*).
+     - flow_violations, slack_slow and slack_fast (doc/notes/flow.md); wake and sine with the revised
+       column loads (*drawn slice*).
+   * - 26
+     - The new row order keeps eight jobs within memory only while the light runs outlast the long ones.
+     - medium
+     - The converter's configuration runs on six jobs, at most six whole-converter runs of 3.3 GB at
+       once, and the slice's configuration takes the other two cores.
+     - The Makefile's job counts; each bench's peak memory in doc/cpu.rst.
+   * - 27
+     - The fault phase could add 20 minutes.
+     - medium
+     - The planted circuit fault aims at the standby bench (30 ns); a model row's runs stay near two
+       minutes (*model issue*).
+     - CI's fault phase in doc/cpu.rst.
+   * - 28
+     - The ramp's missing code at ff_hot hinges on the integration window.
+     - medium
+     - *drawn slice*: a segment at full truncation control at every corner, and the cause mended in
+       the circuit.
+     - ramp_codes at every corner with the extracted slice in place (*drawn slice*).
+   * - 29
+     - The slice's own row runs at tt only.
+     - medium
+     - Kept at tt for CI's time; the converter's offset rows judge the other corners once the extracted
+       slice is in place.
+     - offset_after_cal at every corner with the extracted slice in place (*drawn slice*).

@@ -25,40 +25,39 @@ two d_cosim instances. Python in `shaflash/` measures the benches' records.
 ## Results
 
 The converter's figures come from the schematic, with the logic in d_cosim; the comparator slice is also
-drawn, and its own row comes from the extracted slice. Every figure names its run. "CI 07f8bbd" is
-`bash .ci/run` on a clean clone of commit 07f8bbd with an empty HOME, whose circuits, benches and logic
-are this revision's. It took 113 minutes, every ngspice run gave its figures, and it failed on one row,
-ramp_codes at ff_hot, which is now on the pending list; the commits after it change text only. Earlier
-CI runs lost runs to ngspice faults at start-up, which came from the logic's single d_cosim line and
-are gone since the logic runs as two instances (doc/notes/integration.md). "CI c351264" and "CI
-942e517" are the same command on older revisions. `signoff sim signoff/shaflash.toml BENCH --corner
-CORNER` repeats one bench at one corner; "sim" below is such a run. The converter's benches run with
-device bypass (except the offset and bias benches), calibrate with ngspice's full truncation control,
-and the ramp converts with a tighter control around each latch decision.
+drawn, and its own row comes from the extracted slice. Every figure names its run. "sim of X" is
+`signoff sim signoff/shaflash.toml BENCH --corner CORNER` on commit X, one bench at one corner, and
+"CI X" is `bash .ci/run` on a clean clone of commit X with an empty HOME. The rows that this revision
+did not change (ramp, offset) still give their figures from CI 07f8bbd, and the CI run of this revision
+is recorded in doc/cpu.rst. The converter's benches run with device bypass (except the offset and bias
+benches), calibrate with ngspice's full truncation control, and the ramp converts with a tighter
+control around each latch decision.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.4 dB | sine, CI 07f8bbd (the same in CI b31f9db) | met |
-| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.98 mV | sine, CI 07f8bbd | met |
+| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.3 dB (36.4 before the preamp change) | sine, sim of b8c6779; CI 07f8bbd before | met |
+| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.90 mV (0.98 before) | sine, sim of b8c6779; CI 07f8bbd before | met |
 | ramp_codes, missing codes at 200 MS/s | 0 | 0 at tt, ss_cold and ss_hot; 1 at ff_hot (code 20). The ff_hot miss is numerical: a segment of the ramp at ff_hot with the conversion at full truncation control gives every code (doc/notes/integration.md) | ramp, CI 07f8bbd; segment: sim | open at ff_hot |
 | ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 0 | ramp, CI 07f8bbd | met |
-| wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt, 92.3 at ss_cold, 92.2 at ss_hot, 92.0 at ff_hot | wake, CI 07f8bbd | met |
-| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner | wake, CI 07f8bbd | met |
-| active_power, supply and reference pins, tt | at most 16 mW | 15.1 mW, without the logic's switching power, which d_cosim does not draw (about 1.8 mW in the plan) | wake, CI 07f8bbd | met at the pins; the total with the logic is over, see below |
-| pd_current, power-down, ff_hot | at most 20 uA | 10.5 uA | wake, CI 07f8bbd | met |
+| wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt, 92.3 at ss_cold, 92.2 at ss_hot, 92.0 at ff_hot on the shortened bench | wake, sim of 316ff8a at each corner | met |
+| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner, 20 codes each | wake, sim of 316ff8a at each corner | met |
+| active_power, supply and reference pins, tt, with the logic's stand-in | at most 16 mW | 21.5 mW: the analog 14.3 mW (15.1 before the preamp change), the logic's stand-in 7.4 mW from the flow's gate-level power (doc/notes/power.md) | wake, sim of this revision | open |
+| pd_current, power-down, ff_hot | at most 20 uA | 9.75 uA on the standby bench; 78.3 uA with the planted head-switch fault | standby, sim of this revision and of 316ff8a with the fault's patch | met |
 | offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.91 to 1.29 mV at tt, 0.40 to 0.83 at ss_cold, 0.64 to 1.56 at ss_hot, 1.31 to 2.23 at ff_hot, all 8 samples at each corner, every device evaluated at each step | offset, CI 07f8bbd (the same in CI b31f9db) | met |
 | offset_before_cal (printed) | none | 4.4 to 11.1 mV at tt, 4.6 to 10.2 at ss_cold, 4.7 to 11.1 at ss_hot, 4.6 to 14.5 at ff_hot | offset, CI 07f8bbd | printed |
 | slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.09 to 0.84 mV in all 16 runs | slice, CI 07f8bbd (the same in CI b31f9db) | met |
-| preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 10.8 ps at tt, 16.9 at ss_cold, 26.1 at ss_hot, 13.1 at ff_hot | preamp, CI 07f8bbd | met |
-| preamp_gain (project row), smallest over the range | at least 2.4 | 3.00 at tt, 3.48 at ss_cold, 2.96 at ss_hot, 2.48 at ff_hot | preamp, CI 07f8bbd | met |
-| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.03% at tt, 0.04 at ss_cold, 0.21 at ss_hot, 0.09 at ff_hot with the bench's own `.option bypass=0` (CI 07f8bbd); 0.55% at ss_hot with bypass (CI ceacda0) | bias | met |
+| preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 12.5 ps at tt, 18.9 at ss_cold, 28.6 at ss_hot, 15.6 at ff_hot | preamp, sim of b8c6779 | met |
+| preamp_gain (project row), smallest over the range | at least 2.4 | 3.09 at tt, 3.56 at ss_cold, 3.05 at ss_hot, 2.56 at ff_hot | preamp, sim of b8c6779 | met |
+| bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.02% at tt, 0.03 at ss_hot (0.21 before the preamp change), with the bench's own `.option bypass=0` | bias, sim of b8c6779; ss_cold and ff_hot in CI | met |
 | bias_off (project row), tail 10 ns after en falls | at most 1% | under 0.01% at every corner | bias, CI 07f8bbd | met |
 | reset_after_rail (project row), logic rail when its reset is released | at least 90% of vdd | 99.4% (ss_cold) to 99.98% (ff_hot) | reset, CI 07f8bbd | met |
 | trim step at vin (offset bench's fit) | 1.2 to 2.2 mV at every corner (plan) | 1.79 to 2.27 mV at tt, 1.06 to 1.29 at ss_cold, 1.58 to 1.88 at ss_hot, 2.69 to 3.24 at ff_hot | offset, CI 07f8bbd | open (doc/notes/trim.md) |
 | inl_p99, sndr, sndr_35, model_match | | not built | model | open |
-| logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | not built | logic bench and flow | open |
+| logic_bench, logic_reset | | not built | logic bench | open |
+| flow_violations, routing, antenna and DRC markers of the routed logic | 0 | 0 | flow, sim of f6acdb6 | met |
+| slack_slow, slack_fast, 5% derate | at least 0 ns | -7.38 ns at the slow corner (the ones-counter's second stage), -0.35 ns at the fast corner (trim, sel and cal behind the strip's clock tree) | flow, sim of f6acdb6 | open |
 
-The slice is drawn by `layout/comparator.tcl` (54.9 x 153.3 um) and passes DRC in both decks and LVS.
+The slice is drawn by `layout/comparator.tcl` (54.9 x 157.5 um) and passes DRC in both decks and LVS.
 `make extracted` writes its netlist with parallel devices merged, which matches the schematic
 and holds all of Magic's capacitance. Its differential nets now run as mirrored pairs with vss shields,
 which took its threshold from 5 mV off the tap to within 0.3 mV and its memory to under 0.05 mV, and
@@ -68,10 +67,13 @@ resolves too slowly at ss_cold and ss_hot (doc/notes/slice_bench.md). The preamp
 cut's 24.9 dB came from a delay that grew by 125 ps from tap 1 to tap 63 and from taps that swung
 2.9 mV rms. doc/notes/ has the design notes and every failure met on the way.
 
-Active power is 15.1 mW at the pins at tt without the logic, whose switching the simulation cannot draw.
-With the plan's 1.8 mW for the logic the total would be about 16.9 mW, over the 16 mW limit, so the
-analog power must come down before the flow's power report sizes the logic's stand-in load; it is listed
-in `signoff/pending`.
+The analog now takes 14.2 mW at the pins at tt, within its 14.4 mW share, after the preamps' tails came
+down from 54.5 to 46 uA with longer load resistors (doc/notes/power.md). The logic runs on a clock
+gated off after calibration, so only the 103 rising-edge registers of the conversion toggle, but
+placed as a 3.46 mm strip along the column it takes 7.4 mW at tt in a timed gate-level simulation of
+the conversion, against its 1.2 mW budget, mostly in its clock tree and in the buffers of the strip's
+long nets (doc/notes/flow.md). The benches' stand-in on vddl draws that figure, so active_power is open
+in `signoff/pending` until the logic's counter and floorplan change.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.
@@ -95,8 +97,10 @@ When en rises, the ladder, the bias and the logic's supply header turn on at onc
 logic rail and a two-stage synchroniser on the always-on supply release the logic's reset and its output
 clamps on a clock edge once the rail is up, about 3.4 cycles after en at tt. The logic then holds the
 comparators on their taps for six falling edges while the bias settles, runs the five-step search on all
-63 trims with the calibration cell in (one trim unit, half a step), and switches the inputs back to vin. The first calibrated code
-leaves the two-stage ones-counter four edges later.
+63 trims with the calibration cell in (one trim unit, half a step), and switches the inputs back to vin.
+The sequencer, the searches and their falling-edge registers then stop on a clock gated off by the kit's
+sky130_fd_sc_hd__dlclkp, and conversion takes dout on the rising edge straight from the latches' NOR
+stages into the two-stage ones-counter. The first calibrated code leaves it four edges later.
 
 ## Tools
 
@@ -106,6 +110,8 @@ The project needs these tools on the PATH:
 |---|---|
 | ngspice 45 (with KLU and d_cosim) | every simulation |
 | Verilator | the logic's library, through `ngspice vlnggen` |
+| OpenROAD and its stock flow (`$FLOW_HOME`) | the logic's synthesis, placement and routing on sky130hd (`flow/run.sh`) |
+| Icarus Verilog | the gate-level simulation behind the logic's power (`flow/activity_power.sh`, outside CI) |
 | Magic | the comparator slice's layout, drawn by `layout/comparator.tcl` |
 | Yosys | synthesis checks of the logic |
 | `signoff` | the project's sign-off: it runs the benches at every corner and judges each row |
@@ -122,6 +128,7 @@ SIGNOFF OPEN means that every failure is on the pending list, which is the state
 | `make test` | installs the Python packages, builds the logic and the slice's layout, checks the generated netlists, runs the unit tests and the preamplifier headroom check, then `signoff run` on both configurations in `signoff/` at once (see doc/cpu.rst for its time on 8 cores) |
 | `make headroom` | the headroom table alone |
 | `make layout` | draws the comparator slice into `build/layout/comparator.gds` |
+| `make flow` | the logic through the stock OpenROAD flow, with its slack, violations and power (about 16 minutes on two cores) |
 | `make crossed` | the block benches at the crossed corners of `benches/crossed.toml`, outside CI |
 | `signoff sim signoff/shaflash.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
@@ -136,6 +143,7 @@ Both `make sim` and `make test` install the Python packages of `requirements.txt
 | rtl/ | cal_controller, thermo_decoder, their top and the one-vector wrapper for d_cosim |
 | benches/ | ngspice decks: wake, ramp, offset, sine, reset, preamp, bias, tap_lag and the preamplifier headroom sweep; the crossed-corner configuration |
 | layout/ | the slice's Magic script and its make fragment |
+| flow/ | the logic's flow script, its configuration, SDC, pin placement and reports, and the gate-level power run |
 | shaflash/ | measurement code, the benches' post-processing, the headroom check and plots |
 | signoff/ | the two sign-off configurations (the converter's, of kind models, and the drawn slice's, of kind analog), the locked limits and the pending list |
 | doc/ | design review, design notes and failures, CPU table |

@@ -237,7 +237,7 @@ The first strobe after the search comes 2.5 ns after the switches put vin back o
 the switch kicks the pin by up to about 110 mV. In the wake bench at ff_hot with device bypass the
 first converted code was 2 LSB off the input read at the fitted aperture delay, while every later
 code was within 1 LSB (`signoff sim signoff/shaflash.toml wake --corner ff_hot`), which fails the
-row convert. The logic now drops that sample: converting_fall follows the return to vin by one more
+row convert. The logic now drops that sample: the conversion flag (now converting) follows the return to vin by one more
 falling edge, so the first code counted is taken 7.5 ns after the switch, and valid rises one clock
 cycle later than before.
 
@@ -357,3 +357,17 @@ The preamp's gain is now fitted to levels that spread over at least 2 mV, becaus
 longer swing 23 mV from the tap. The first trial with cal_en low is left out of the fit, as it comes
 one strobe after the switch back to vin and may lie mV from the tap, while the first trial after
 calibration sits on the tap, where the output hardly moves.
+
+## A failed operating point that let calibration run at xtrtol=7
+
+With the preamps' new loads and the top's ammeters, the operating point of the powered-down
+converter at tt failed its dynamic gmin stepping in some netlists and came out of true gmin stepping
+with vddl at 1.8 V, valid and every code pin at 0.74 V, and vin at 0.73 V against its source's 0.356 V.
+The transient recovered within about 14 points, but `stop when v(valid) gt 0.7` fired at the first
+point, so the sine, ramp and wake decks set xtrtol=7 for a calibration that needs the full truncation
+control. On the sine deck cut to 40 cycles at tt this gave every trim +2 instead of 0 and 19 of 21
+codes one LSB low (`signoff sim` of a scratch copy of the cut deck). The operating point is
+ill-posed at power-down because the string and the latch nodes float, and a small change of the
+netlist tips it one way or the other: the same operating-point deck converged with the new preamp and
+the ammeters, and failed with the old preamp and the ammeters. The three decks now arm the stop on
+valid only after valid has been seen low.
