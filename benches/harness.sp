@@ -45,11 +45,10 @@ clogic_rail vddl vss 100p
 * logic_load sets 7.4 mW at tt, the flow's figure from a timed gate-level simulation of the
 * conversion (flow/activity_power.sh, doc/notes/power.md).
 .param logic_load=11.8p
-vmeter_logic vddl standin_supply 0
-xstandin1 xdut.clk_logic standin1 standin_supply vss standin_inv wn=0.42 wp=0.84
-xstandin2 standin1 standin2 standin_supply vss standin_inv wn=2 wp=4
-xstandin3 standin2 standin3 standin_supply vss standin_inv wn=9 wp=18
-xstandin4 standin3 standin4 standin_supply vss standin_inv wn=40 wp=80
+xstandin1 xdut.clk_logic standin1 vddl vss standin_inv wn=0.42 wp=0.84
+xstandin2 standin1 standin2 vddl vss standin_inv wn=2 wp=4
+xstandin3 standin2 standin3 vddl vss standin_inv wn=9 wp=18
+xstandin4 standin3 standin4 vddl vss standin_inv wn=40 wp=80
 cstandin standin4 vss {logic_load}
 
 .subckt standin_inv a y supply vss wn=1 wp=2

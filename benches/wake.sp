@@ -26,11 +26,7 @@ xdut vin vrefp vrefn iref clk en cal_en code5 code4 code3 code2 code1 code0 vali
 set wr_singlescale
 set wr_vecnames
 set probes = ( v(en) v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin)
-+ v(xdut.clkl_1) v(iref) v(vddl) i(vsupply) i(vrp) i(vrn) i(viref)
-+ i(v.xdut.vmeter_bias) i(v.xdut.vmeter_clock) i(v.xdut.vmeter_slices) i(vmeter_logic)
-+ @m.xdut.xc1.x_preamp.xtail.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xc32.x_preamp.xtail.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xc63.x_preamp.xtail.msky130_fd_pr__pfet_01v8[id] )
++ v(xdut.clkl_1) v(iref) v(vddl) i(vsupply) i(vrp) i(vrn) i(viref) )
 save $probes
 
 * Wake-up and calibration run with ngspice's full truncation control, since with xtrtol=7 a

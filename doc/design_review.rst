@@ -242,8 +242,8 @@ in ``signoff/pending`` until then.
        14.3 mW at tt. A transistor stand-in on vddl draws the logic's 7.4 mW from a timed gate-level
        simulation of the routed strip, which is over its 1.2 mW budget (clock tree and the buffers of
        the strip's long nets), so active_power is open.
-     - active_power with the stand-in (open, ``signoff/pending``); the wake bench's power by block
-       and doc/notes/power.md; flow/activity_power.sh for the logic's figure.
+     - active_power with the stand-in (open, ``signoff/pending``); the power table by block in
+       doc/notes/power.md, from wake runs with ammeters; flow/activity_power.sh for the logic's figure.
    * - 24
      - The drawn slice's 38 fF of wiring on each latch node costs trim step, range and power.
      - high

@@ -97,26 +97,6 @@ def pin_currents(record):
             "vrefn": -column(record, "i(vrn)"), "iref": column(record, "i(viref)")}
 
 
-# Zero-volt ammeters of the top netlist, the logic stand-in's on the bench, and the preamp tails
-# of three slices, whose mean stands for all 63.
-BLOCK_METERS = {"bias": "i(v.xdut.vmeter_bias)", "clock": "i(v.xdut.vmeter_clock)",
-                "slices": "i(v.xdut.vmeter_slices)", "logic": "i(vmeter_logic)"}
-TAIL_PROBES = [f"@m.xdut.xc{number}.x_preamp.xtail.msky130_fd_pr__pfet_01v8[id]" for number in (1, 32, 63)]
-
-
-def block_power(record, start, stop, vdd, vrefp, vrefn):
-    """Average power of each block over [start, stop], in mW."""
-    drawn = {name: vdd * average(record, column(record, meter), start, stop) for name, meter in BLOCK_METERS.items()}
-    preamps = 63 * vdd * np.mean([average(record, np.abs(column(record, probe)), start, stop) for probe in TAIL_PROBES])
-    pins = pin_currents(record)
-    string = vrefp * average(record, pins["vrefp"], start, stop) + vrefn * average(record, pins["vrefn"], start, stop)
-    # the logic rail hangs from the header inside the clock driver
-    blocks = {"preamps": preamps, "slices_less_preamps": drawn["slices"] - preamps,
-              "clock": drawn["clock"] - drawn["logic"], "bias": drawn["bias"], "string": string,
-              "logic": drawn["logic"]}
-    return {f"power_{name}_mw": value * 1e3 for name, value in blocks.items()}
-
-
 def standby(folder):
     vdd, _, _ = conditions()
     record = read_record(folder / "standby.txt")
@@ -183,7 +163,6 @@ def wake(folder):
     if last.size < cycles + 1:
         raise MeasureError(f"fewer than {cycles} clock cycles after valid rises to average the active power")
     figures["active_mw"] = average(record, power, last[0], last[-1]) * 1e3
-    figures.update(block_power(record, last[0], last[-1], vdd, vrefp, vrefn))
 
     # valid rides with the code, so it marks the converted samples
     if np.count_nonzero(valid) < 12:

@@ -84,21 +84,8 @@ def test_wake_figures_from_a_synthetic_record(tmp_path):
     columns["i(vrp)"] = np.where(on, -1e-3, -1e-6)
     columns["i(vrn)"] = np.where(on, 1e-3, 1e-6)
     columns["i(viref)"] = np.where(on, 20e-6, 0.5e-6)
-    # 2 mA of the supply through the slices, 0.3 mA of it in the preamp tails
-    columns["i(v.xdut.vmeter_slices)"] = np.where(on, 2e-3, 0.0)
-    columns["i(v.xdut.vmeter_clock)"] = np.where(on, 1.5e-3, 0.0)
-    columns["i(v.xdut.vmeter_bias)"] = np.where(on, 0.5e-3, 0.0)
-    columns["i(vmeter_logic)"] = np.where(on, 0.4e-3, 0.0)
-    for number, tail in ((1, 4.6e-6), (32, 4.8e-6), (63, 4.9e-6)):
-        columns[f"@m.xdut.xc{number}.x_preamp.xtail.msky130_fd_pr__pfet_01v8[id]"] = np.where(on, -tail, 0.0)
     write_record(tmp_path / "wake.txt", columns)
     figures = post.wake(tmp_path)
-    assert figures["power_preamps_mw"] == pytest.approx(63 * VDD * 4.7667e-6 * 1e3, rel=1e-3)
-    assert figures["power_slices_less_preamps_mw"] == pytest.approx((2e-3 - 63 * 4.7667e-6) * VDD * 1e3, rel=1e-3)
-    assert figures["power_clock_mw"] == pytest.approx(1.1e-3 * VDD * 1e3, rel=1e-3)
-    assert figures["power_logic_mw"] == pytest.approx(0.4e-3 * VDD * 1e3, rel=1e-3)
-    assert figures["power_bias_mw"] == pytest.approx(0.5e-3 * VDD * 1e3, rel=1e-3)
-    assert figures["power_string_mw"] == pytest.approx((VREFP - VREFN) * 1e-3 * 1e3, rel=1e-3)
     first_valid = edges[20 + 3] + 0.3e-9
     assert figures["wake_ns"] == pytest.approx((first_valid - 41.3e-9) * 1e9, abs=0.05)
     assert "pd_ua" not in figures
@@ -107,8 +94,8 @@ def test_wake_figures_from_a_synthetic_record(tmp_path):
     assert figures["codes_checked"] == len(codes)
 
 
-def wake_record_without_meters(codes):
-    """A wake record with steady pins, the logic rail up from en on, and no block ammeters."""
+def steady_wake_record(codes):
+    """A wake record with steady pins and the logic rail up from en on."""
     columns, _ = converter_record(codes, start_edge=20, en_rise=41.3e-9)
     times = columns["time"]
     columns["v(vddl)"] = np.where(times > 41.3e-9, VDD, 0.0)
@@ -119,14 +106,8 @@ def wake_record_without_meters(codes):
     return columns
 
 
-def test_wake_refuses_a_record_without_the_block_ammeters(tmp_path):
-    write_record(tmp_path / "wake.txt", wake_record_without_meters(list(range(10, 30))))
-    with pytest.raises(MeasureError, match="vmeter"):
-        post.wake(tmp_path)
-
-
 def test_wake_refuses_a_logic_rail_left_up_through_the_power_down(tmp_path):
-    columns = wake_record_without_meters(list(range(10, 30)))
+    columns = steady_wake_record(list(range(10, 30)))
     columns["v(vddl)"] = np.full(columns["time"].size, 0.9 * VDD)
     write_record(tmp_path / "wake.txt", columns)
     with pytest.raises(MeasureError, match="logic rail"):
@@ -134,7 +115,7 @@ def test_wake_refuses_a_logic_rail_left_up_through_the_power_down(tmp_path):
 
 
 def test_wake_refuses_too_few_cycles_after_valid(tmp_path):
-    columns = wake_record_without_meters(list(range(10, 26)))
+    columns = steady_wake_record(list(range(10, 26)))
     times = columns["time"]
     # cut the record 10 cycles after valid rises
     keep = times < (20 + 3 + 10.5) * PERIOD

@@ -43,7 +43,6 @@ def section(slice_number):
 
 
 OFFSET_SLICES = (1, 9, 18, 27, 36, 45, 54, 63)
-METERED = ("bias", "clock", "slices")
 
 
 def netlist(name="shaflash", slices=tuple(range(1, SLICES + 1)), own_inputs=False):
@@ -58,16 +57,13 @@ def netlist(name="shaflash", slices=tuple(range(1, SLICES + 1)), own_inputs=Fals
         "",
         wrap([f".subckt {name}", *ports]),
         "",
-        "* supply ammeters by block, zero-volt sources that only name each block's current",
-        *[f"vmeter_{block} vdd vdd_{block} 0" for block in METERED],
-        "",
         "* reference string and bias",
         wrap(["xladder vrefp vrefn en_analog vss", *taps, "ladder"]),
-        "xbias iref en_analog enb_analog vbp vdd_bias vss bias",
+        "xbias iref en_analog enb_analog vbp vdd vss bias",
         "",
         "* clocks, reset, logic rail, isolation",
         wrap(["xclock clk en vddl sel_l cal_l valid_l", *bus("code_l", 5),
-              "clkl clk_logic resetn iso en_analog enb_analog sel selb cal valid", *bus("code", 5), "vdd_clock vss clock_driver"]),
+              "clkl clk_logic resetn iso en_analog enb_analog sel selb cal valid", *bus("code", 5), "vdd vss clock_driver"]),
         "",
         "* logic in d_cosim",
         wrap(["xlogic", *douts, "cal_en resetn clk_logic",
@@ -91,7 +87,7 @@ def netlist(name="shaflash", slices=tuple(range(1, SLICES + 1)), own_inputs=Fals
     for number in slices:
         index, vin = number - 1, f"vin{number}" if own_inputs else f"vin_{section(number)}"
         out.append(f"xc{number} {vin} tap{number} sel selb clkl_{section(number)} {' '.join(trims(index))} "
-                   f"cal iso vbp dout{index} vdd_slices vss comparator")
+                   f"cal iso vbp dout{index} vdd vss comparator")
     out += ["", "* strap loads"]
     for number in range(1, SLICES + 1):
         index = number - 1

@@ -41,7 +41,7 @@ control around each latch decision.
 | ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 0 | ramp, CI 07f8bbd | met |
 | wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt, 92.3 at ss_cold, 92.2 at ss_hot, 92.0 at ff_hot on the shortened bench | wake, sim of 316ff8a at each corner | met |
 | convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner, 20 codes each | wake, sim of 316ff8a at each corner | met |
-| active_power, supply and reference pins, tt, with the logic's stand-in | at most 16 mW | 21.5 mW: the analog 14.3 mW (15.1 before the preamp change), the logic's stand-in 7.4 mW from the flow's gate-level power (doc/notes/power.md) | wake, sim of this revision | open |
+| active_power, supply and reference pins, tt, with the logic's stand-in | at most 16 mW | 21.5 mW: the analog 14.3 mW (15.1 before the preamp change), the logic's stand-in 7.4 mW from the flow's gate-level power (doc/notes/power.md) | wake, sim of c8969c7 | open |
 | pd_current, power-down, ff_hot | at most 20 uA | 9.75 uA on the standby bench; 78.3 uA with the planted head-switch fault | standby, sim of this revision and of 316ff8a with the fault's patch | met |
 | offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.91 to 1.29 mV at tt, 0.40 to 0.83 at ss_cold, 0.64 to 1.56 at ss_hot, 1.31 to 2.23 at ff_hot, all 8 samples at each corner, every device evaluated at each step | offset, CI 07f8bbd (the same in CI b31f9db) | met |
 | offset_before_cal (printed) | none | 4.4 to 11.1 mV at tt, 4.6 to 10.2 at ss_cold, 4.7 to 11.1 at ss_hot, 4.6 to 14.5 at ff_hot | offset, CI 07f8bbd | printed |

@@ -20,12 +20,16 @@ the stand-in draws from the rail's 100 pF as the cells do.
 
 ## Power by block
 
-The top netlist gives the bias, the clock driver and the 63 slices each a zero-volt ammeter
-(vmeter_bias, vmeter_clock, vmeter_slices), and the string's power is read at vrefp and vrefn. The
-preamps' share is 63 times the mean tail current of slices 1, 32 and 63. The clock driver's meter also
-carries the logic rail, since the header sits inside it. Every figure is the average over the last 16
-clock cycles of the wake bench at tt, with the columns of the ammeters added to the deck's record
-(`signoff sim` of a copy of the wake deck).
+The figures by block were measured with a zero-volt ammeter on the supply of the bias, the clock
+driver and the 63 slices in the top netlist (revisions b8c6779 to c8969c7), the string's power at vrefp
+and vrefn, and the preamps' share as 63 times the mean tail current of slices 1, 32 and 63. The clock
+driver's meter also carried the logic rail, since the header sits inside it. Each figure is the
+average over the last 16 clock cycles of the wake bench at tt. The ammeters are gone again, because
+with them the offset bench stopped on "timestep too small" 3.3 ns into its transient at ss_cold in both
+samples, and at 53 ps in sample 2 at ff_hot, while the same samples with the same circuit less the
+ammeters ran to the end (`signoff sim` of the offset bench at ss_cold with 2 samples, in copies of the
+deck with and without them). A netlist of the converter that powers down with floating nodes is
+fragile to such changes (doc/notes/integration.md).
 
 | Block | Before, mW | Now, mW |
 |---|---|---|
@@ -40,10 +44,10 @@ clock cycles of the wake bench at tt, with the columns of the ammeters added to 
 | total at the pins (wake.active_mw) | 15.14 | 15.40 |
 
 "Before" is the design of commit ecad830 with the ammeters added, "now" is commit b8c6779 with a
-stand-in of 1.8 pF, which draws 1.17 mW, about the logic's 1.2 mW budget. The wake bench now prints
-these figures itself (wake.power_preamps_mw and the like), and with the stand-in at the flow's 7.4 mW
-its total is 21.5 mW, 7.2 mW of it in the stand-in (wake at tt, sim of this revision; 92.0 ns and no code error, and 92.3 ns at ss_cold), over the 16 mW limit by the logic's excess
-over its budget.
+stand-in of 1.8 pF, which draws 1.17 mW, about the logic's 1.2 mW budget. With the stand-in at the
+flow's 7.4 mW the total is 21.5 mW, 7.2 mW of it in the stand-in, and the analog's blocks read as in
+the table (wake at tt, sim of c8969c7, with 92.0 ns and no code error; 92.3 ns at ss_cold). That is
+over the 16 mW limit by the logic's excess over its budget.
 
 ## Attempts
 
