@@ -24,12 +24,10 @@ save v(valid) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vin) v(xdu
 * with xtrtol=7 again once valid rises.
 unset xtrtol
 * A failed operating point can leave valid high at the first time point, so the stop on valid
-* is armed only once valid has been seen low.
-stop when v(valid) lt 0.35
+* waits for 1 ns. It must not stop at the first point: a delete before the output vectors exist
+* empties the save list, and ngspice then keeps every node (0.7 GB more, and growing).
+stop when v(valid) gt 0.7 when time gt 1n
 run
-delete all
-stop when v(valid) gt 0.7
-resume
 set xtrtol=7
 delete all
 resume

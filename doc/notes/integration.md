@@ -369,5 +369,13 @@ control. On the sine deck cut to 40 cycles at tt this gave every trim +2 instead
 codes one LSB low (`signoff sim` of a scratch copy of the cut deck). The operating point is
 ill-posed at power-down because the string and the latch nodes float, and a small change of the
 netlist tips it one way or the other: the same operating-point deck converged with the new preamp and
-the ammeters, and failed with the old preamp and the ammeters. The three decks now arm the stop on
-valid only after valid has been seen low.
+the ammeters, and failed with the old preamp and the ammeters. The three decks now stop on valid only
+after the first nanosecond (`stop when v(valid) gt 0.7 when time gt 1n`), and the wake bench's
+measurement refuses a record whose logic rail is not down before en rises.
+
+The first guard stopped on valid low, deleted that stop and resumed. The stop came at the first time
+point, before ngspice had made the output vectors, so the delete also emptied the save list and every
+node was kept: each whole-converter run held 4.0 GB at once instead of 3.3 and grew by about 20 MB a
+minute, and in the CI run of b6eba40 the kernel's out-of-memory killer ended the ramp at ss_hot with
+six such runs at once. That run was stopped. The sine deck with the old control block stayed at
+3.28 GB over the same minutes, and the wake deck with the conjunction above stays at 3.28 GB.
