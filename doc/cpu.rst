@@ -196,11 +196,24 @@ runs its 16 slice runs and its layout fault on the other two cores and then leav
 CI
 --
 
-The CI run of 07f8bbd took 6,764 s (113 minutes) on a clean clone with an empty HOME: the converter's
-spec 5,518 s and its planted fault 1,176 s (a whole wake run at ff_hot) with six jobs, and the slice's
-configuration 1,443 s beside them with two. That run, the first with the logic as two d_cosim
-instances, lost no run to an ngspice fault. The CI figure of this revision is given in
-``signoff/pending`` (ci_time) with its run; the budget is 45 minutes and the hard limit 120.
+The CI run of a954916 took 76 minutes (09:39 to 10:55) on a clean clone with an empty HOME: the
+converter's spec 4,424 s and its planted fault 68 s (the standby bench at ff_hot) with six jobs, and
+the slice's configuration beside them with two (its spec 865 s). Six whole-converter runs of 3.28 GB
+stood at once with about 4 GB of memory left. The sine and the ramps at ff_hot, ss_hot and 250 MS/s
+ended after about 35 minutes and the ramps at tt and ss_cold after about 45, the 32 offset runs
+followed, then the flow (about 18 minutes on two threads beside the wake runs), the four wake runs
+and the standby run. The converter's configuration ended SIGNOFF FAIL on one row not then listed,
+offset_after_cal, whose bench gave no value in two of its 32 runs; that row is now in
+``signoff/pending``, and the slice's configuration ended SIGNOFF PASS.
+
+The first CI run of this session, on b6eba40, was stopped after 14 minutes: its decks stopped on valid
+low at the first time point and then deleted that stop, which emptied the save list, so every
+whole-converter run held 4.0 GB and grew by about 20 MB a minute, and the kernel's out-of-memory killer
+ended the ramp at ss_hot (doc/notes/integration.md).
+
+The CI run of 07f8bbd took 6,764 s (113 minutes): the converter's spec 5,518 s and its planted fault
+1,176 s (a whole wake run at ff_hot) with six jobs, and the slice's configuration 1,443 s beside them
+with two. The budget is 45 minutes and the hard limit 120.
 
 ngspice crashes
 ---------------

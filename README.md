@@ -27,25 +27,25 @@ two d_cosim instances. Python in `shaflash/` measures the benches' records.
 The converter's figures come from the schematic, with the logic in d_cosim; the comparator slice is also
 drawn, and its own row comes from the extracted slice. Every figure names its run. "sim of X" is
 `signoff sim signoff/shaflash.toml BENCH --corner CORNER` on commit X, one bench at one corner, and
-"CI X" is `bash .ci/run` on a clean clone of commit X with an empty HOME. The rows that this revision
-did not change (ramp, offset) still give their figures from CI 07f8bbd, and the CI run of this revision
-is recorded in doc/cpu.rst. The converter's benches run with device bypass (except the offset and bias
+"CI X" is `bash .ci/run` on a clean clone of commit X with an empty HOME. "CI a954916" is that run on
+the circuits, benches and logic of this revision; the commits after it change text and the pending
+list only. Its wall time is in doc/cpu.rst. The converter's benches run with device bypass (except the offset and bias
 benches), calibrate with ngspice's full truncation control, and the ramp converts with a tighter
 control around each latch decision.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.3 dB (36.4 before the preamp change) | sine, sim of b8c6779; CI 07f8bbd before | met |
-| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.90 mV (0.98 before) | sine, sim of b8c6779; CI 07f8bbd before | met |
-| ramp_codes, missing codes at 200 MS/s | 0 | 0 at tt, ss_cold and ss_hot; 1 at ff_hot (code 20). The ff_hot miss is numerical: a segment of the ramp at ff_hot with the conversion at full truncation control gives every code (doc/notes/integration.md) | ramp, CI 07f8bbd; segment: sim | open at ff_hot |
-| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 0 | ramp, CI 07f8bbd | met |
-| wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt, 92.3 at ss_cold, 92.2 at ss_hot, 92.0 at ff_hot on the shortened bench | wake, sim of 316ff8a at each corner | met |
-| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner, 20 codes each | wake, sim of 316ff8a at each corner | met |
-| active_power, supply and reference pins, tt, with the logic's stand-in | at most 16 mW | 21.5 mW: the analog 14.3 mW (15.1 before the preamp change), the logic's stand-in 7.4 mW from the flow's gate-level power (doc/notes/power.md) | wake, sim of c8969c7 | open |
-| pd_current, power-down, ff_hot | at most 20 uA | 9.75 uA on the standby bench; 78.3 uA with the planted head-switch fault | standby, sim of this revision and of 316ff8a with the fault's patch | met |
-| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.91 to 1.29 mV at tt, 0.40 to 0.83 at ss_cold, 0.64 to 1.56 at ss_hot, 1.31 to 2.23 at ff_hot, all 8 samples at each corner, every device evaluated at each step | offset, CI 07f8bbd (the same in CI b31f9db) | met |
-| offset_before_cal (printed) | none | 4.4 to 11.1 mV at tt, 4.6 to 10.2 at ss_cold, 4.7 to 11.1 at ss_hot, 4.6 to 14.5 at ff_hot | offset, CI 07f8bbd | printed |
-| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.09 to 0.84 mV in all 16 runs | slice, CI 07f8bbd (the same in CI b31f9db) | met |
+| sine_tt, SNDR of a -1 dBFS tone of 61 cycles in 128 samples, tt | at least 33 dB | 36.3 dB | sine, CI a954916 | met |
+| tap_swing (project row), tap 32 while converting the tone, tt | at most 1.5 mV rms | 0.90 mV | sine, CI a954916 | met |
+| ramp_codes, missing codes at 200 MS/s | 0 | 0 at every corner; the peak INL of the ramp is 0.53 LSB at tt, 0.45 at ss_cold, 0.57 at ss_hot and 0.59 at ff_hot (printed, no row) | ramp, CI a954916 | met |
+| ramp_codes_250 (stretch), missing codes at 250 MS/s, tt | 0 | 0 | ramp, CI a954916 | met |
+| wake_time, power-down release to first calibrated code | at most 150 ns | 92.0 ns at tt, 92.3 at ss_cold, 92.2 at ss_hot, 92.0 at ff_hot | wake, CI a954916 | met |
+| convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner, 20 codes each | wake, CI a954916 | met |
+| active_power, supply and reference pins, tt, with the logic's stand-in | at most 16 mW | 21.5 mW: the analog 14.3 mW (15.1 before the preamp change), the logic's stand-in 7.2 mW of the flow's gate-level 7.4 mW (doc/notes/power.md) | wake, CI a954916; blocks, sim of c8969c7 | open |
+| pd_current, power-down, ff_hot | at most 20 uA | 9.75 uA on the standby bench; 78.3 uA with the planted head-switch fault | standby, CI a954916; the fault, sim of 316ff8a with its patch | met |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.61 to 1.37 mV at tt, 0.51 to 1.80 at ss_cold, 0.66 to 1.12 at ss_hot, 1.29 to 1.63 at ff_hot in 30 of 32 runs; sample 6 at ss_hot and sample 7 at ff_hot gave no value (the shortened bench, `signoff/pending`) | offset, CI a954916 | open |
+| offset_before_cal (printed) | none | 5.0 to 13.3 mV at tt, 3.5 to 10.8 at ss_cold, 4.7 to 12.3 at ss_hot, 6.2 to 15.1 at ff_hot, same 30 runs | offset, CI a954916 | open |
+| slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.10 to 0.72 mV in all 16 runs | slice, CI a954916 | met |
 | preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 12.5 ps at tt, 18.9 at ss_cold, 28.6 at ss_hot, 15.6 at ff_hot | preamp, sim of b8c6779 | met |
 | preamp_gain (project row), smallest over the range | at least 2.4 | 3.09 at tt, 3.56 at ss_cold, 3.05 at ss_hot, 2.56 at ff_hot | preamp, sim of b8c6779 | met |
 | bias_settle (project row), tail from 40 to 100 ns after en | within 0.5% | 0.02% at tt, 0.03 at ss_hot (0.21 before the preamp change), with the bench's own `.option bypass=0` | bias, sim of b8c6779; ss_cold and ff_hot in CI | met |
