@@ -231,8 +231,8 @@ in ``signoff/pending`` until then.
      - pd_current reads a short standby bench, which the planted circuit fault reruns alone; the wake
        bench stops 20 cycles after valid; the offset bench takes at most 40 cycles; the preamps draw
        less current.
-     - CI's wall time and each bench's CPU and peak memory in doc/cpu.rst; ci_time in
-       ``signoff/pending`` against its budget.
+     - CI's wall time and each bench's CPU and peak memory in doc/cpu.rst (CI a954916: 76 minutes,
+       the planted fault 68 s); ci_time in ``signoff/pending`` against its budget.
    * - 23
      - The logic, clocked whole every cycle, did not fit the power that the analog left.
      - high
