@@ -200,8 +200,8 @@ The CI run of a954916 took 76 minutes (09:39 to 10:55) on a clean clone with an 
 converter's spec 4,424 s and its planted fault 68 s (the standby bench at ff_hot) with six jobs, and
 the slice's configuration beside them with two (its spec 865 s). Six whole-converter runs of 3.28 GB
 stood at once with about 4 GB of memory left. The sine and the ramps at ff_hot, ss_hot and 250 MS/s
-ended after about 35 minutes and the ramps at tt and ss_cold after about 45, the 32 offset runs
-followed, then the flow (about 18 minutes on two threads beside the wake runs), the four wake runs
+had ended 36 minutes in, when the first offset runs started, and the ramps at tt and ss_cold by 45 minutes in; the 32 offset runs
+followed, then the flow on two threads beside the four wake runs
 and the standby run. The converter's configuration ended SIGNOFF FAIL on one row not then listed,
 offset_after_cal, whose bench gave no value in two of its 32 runs; that row is now in
 ``signoff/pending``, and the slice's configuration ended SIGNOFF PASS.
