@@ -281,3 +281,9 @@ in ``signoff/pending`` until then.
      - Kept at tt for CI's time; the converter's offset rows judge the other corners once the extracted
        slice is in place.
      - offset_after_cal at every corner with the extracted slice in place (*drawn slice*).
+   * - D1
+     - The offset row read as unmeasured where the drawn slice fails at ss_cold and ss_hot, and nothing
+       kept en from rising with vdd.
+     - high
+     - Both stated in the README, ``signoff/pending`` and the slice notes.
+     - Wording only, no run.

@@ -43,7 +43,7 @@ control around each latch decision.
 | convert, codes more than 1 LSB off after wake-up, on a -1 dBFS tone near 95 MHz | 0 | 0 at every corner, 20 codes each | wake, CI a954916 | met |
 | active_power, supply and reference pins, tt, with the logic's stand-in | at most 16 mW | 21.5 mW: the analog 14.3 mW (15.1 before the preamp change), the logic's stand-in 7.2 mW of the flow's gate-level 7.4 mW (doc/notes/power.md) | wake, CI a954916; blocks, sim of c8969c7 | open |
 | pd_current, power-down, ff_hot | at most 20 uA | 9.75 uA on the standby bench; 78.3 uA with the planted head-switch fault | standby, CI a954916; the fault, sim of 316ff8a with its patch | met |
-| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | 0.61 to 1.37 mV at tt, 0.51 to 1.80 at ss_cold, 0.66 to 1.12 at ss_hot, 1.29 to 1.63 at ff_hot in 30 of 32 runs; sample 6 at ss_hot and sample 7 at ff_hot gave no value (the shortened bench, `signoff/pending`) | offset, CI a954916 | open |
+| offset_after_cal, 8 slices, 8 mismatch samples | at most 3.5 mV | fails with the drawn slice in place at ss_cold and ss_hot, because its dout rises after the logic's falling-edge read during the search (slice_layout, `signoff/pending`); on the schematic slice 0.61 to 1.37 mV at tt, 0.51 to 1.80 at ss_cold, 0.66 to 1.12 at ss_hot, 1.29 to 1.63 at ff_hot in 30 of 32 runs, and sample 6 at ss_hot and sample 7 at ff_hot gave no value (the shortened bench) | offset, CI a954916 (schematic slice) | open |
 | offset_before_cal (printed) | none | 5.0 to 13.3 mV at tt, 3.5 to 10.8 at ss_cold, 4.7 to 12.3 at ss_hot, 6.2 to 15.1 at ff_hot, same 30 runs | offset, CI a954916 | open |
 | slice_offset_after_cal, extracted slice, 8 samples at two taps, tt | at most 3.5 mV | 0.10 to 0.72 mV in all 16 runs | slice, CI a954916 | met |
 | preamp_delay_spread (project row), delay at 95 MHz, tap 1 to tap 63 | at most 30 ps | 12.5 ps at tt, 18.9 at ss_cold, 28.6 at ss_hot, 15.6 at ff_hot | preamp, sim of b8c6779 | met |
@@ -62,8 +62,10 @@ The slice is drawn by `layout/comparator.tcl` (54.9 x 157.5 um) and passes DRC i
 and holds all of Magic's capacitance. Its differential nets now run as mirrored pairs with vss shields,
 which took its threshold from 5 mV off the tap to within 0.3 mV and its memory to under 0.05 mV, and
 the two sides of its input are kept apart by a vss track. The
-converter's benches do not run it yet, because its trim step is about 55% of the schematic's and it
-resolves too slowly at ss_cold and ss_hot (doc/notes/slice_bench.md). The preamp now has resistor loads, so its gain and delay hardly follow the input level; the first
+converter's benches do not run it yet, because its trim step is about 55% of the schematic's and, at
+ss_cold and ss_hot, its dout rises after the logic's falling-edge read during the search. Each decision
+of 1 is then read as the previous 0, so the search walks to wrong trims and offset_after_cal fails there
+with the drawn slice in place (doc/notes/slice_bench.md). The preamp now has resistor loads, so its gain and delay hardly follow the input level; the first
 cut's 24.9 dB came from a delay that grew by 125 ps from tap 1 to tap 63 and from taps that swung
 2.9 mV rms. doc/notes/ has the design notes and every failure met on the way.
 
@@ -87,7 +89,7 @@ which CI prints.
 | vrefp, vrefn | input | 0.612 V, 0.100 V | ends of the string |
 | iref | input | 20 uA into the pin | bias reference, sunk by an NMOS diode, opened at power-down |
 | clk | input | 200 MHz | sample clock; the latches strobe on the rising edge |
-| en | input | asynchronous | 1 converts, 0 powers down and clears every trim |
+| en | input | asynchronous, but rising only once vdd is within 1.62 to 1.98 V | 1 converts, 0 powers down and clears every trim; a wake-up on a supply that is still rising leaves wrong trims until the next wake-up |
 | cal_en | input | static | 1 calibrates at each wake-up, 0 holds every trim at zero |
 | code[5:0], valid | output | logic | code after each rising edge, valid from the first calibrated code |
 
@@ -101,6 +103,11 @@ comparators on their taps for six falling edges while the bias settles, runs the
 The sequencer, the searches and their falling-edge registers then stop on a clock gated off by the kit's
 sky130_fd_sc_hd__dlclkp, and conversion takes dout on the rising edge straight from the latches' NOR
 stages into the two-stage ones-counter. The first calibrated code leaves it four edges later.
+
+en must rise only once vdd is within 1.62 to 1.98 V. The rail detector compares the logic rail with vdd
+itself, not with a fixed level, so with en tied high on a supply that is still rising it releases the
+reset early and the search runs at a low vdd. The trims it finds are then wrong at the final supply and
+are held until the next wake-up, so en must be taken low and high again once vdd has settled.
 
 ## Tools
 

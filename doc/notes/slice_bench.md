@@ -60,12 +60,14 @@ SIGNOFF PASS with slice_offset_after_cal from 0.085 to 0.835 mV over the 16 runs
 
 ## Other corners
 
-At ss_cold and ss_hot the extracted slice still gives no value:
+At ss_cold and ss_hot the extracted slice fails its bench. Its dout rises after the logic's falling-edge
+read, so the read takes the previous decision, and the search and the bisection both go astray. With
+this slice in place the converter's calibration fails at both corners for the same reason.
 
 | Corner | Tap | Result |
 |---|---|---|
-| ss_cold | 0.108 V | no value: the decision does not go from 0 to 1 between 48 and 168 mV, dout 0.52 V at the last falling edge |
-| ss_hot | 0.108 V | no value: a prime cycle on 20 mV decided 1 where 0 was expected, dout 1.60 V at the last falling edge |
+| ss_cold | 0.108 V | fails: the decision read does not go from 0 to 1 between 48 and 168 mV, dout 0.52 V at the last falling edge |
+| ss_hot | 0.108 V | fails: a prime cycle on 20 mV was read as 1 where 0 was expected, dout 1.60 V at the last falling edge |
 
 These come from
 
