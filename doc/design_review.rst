@@ -211,7 +211,7 @@ Review after the corners were closed
 
 The schematic converter met every transistor row at every corner but ramp_codes at ff_hot, and CI took
 113 of its 120 minutes. A third review read the netlists, the RTL and the notes against the kit's
-Liberty and Magic files, and found findings 22 to 29. Entries marked *model issue* or *drawn slice*
+Liberty and Magic files, and found findings 22 to 29. Entries marked *model* or *drawn slice*
 name the parts that come with the behavioural model or with the drawn slice in place, and stay listed
 in ``signoff/pending`` until then.
 
@@ -267,7 +267,7 @@ in ``signoff/pending`` until then.
      - The fault phase could add 20 minutes.
      - medium
      - The planted circuit fault aims at the standby bench (30 ns); a model row's runs stay near two
-       minutes (*model issue*).
+       minutes (*model*).
      - CI's fault phase in doc/cpu.rst.
    * - 28
      - The ramp's missing code at ff_hot hinges on the integration window.
